@@ -1,0 +1,30 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIG := signoff/saprel.toml
+
+.PHONY: all build test channel plots signoff clean deps
+
+all: build
+
+build: build/trim_sar.vvp
+
+build/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
+	mkdir -p build
+	iverilog -g2012 -o $@ $^
+
+deps:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+# the whole channel at typical: figures on the terminal, pulse and trim plot in doc/
+channel: build deps
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(PYTHON) scripts/plot_channel.py build/signoff/saprel.sim.channel/spec/channel/tt/channel_wave.txt doc/channel_tt.png
+
+signoff: build
+	$(SIGNOFF) run $(CONFIG)
+
+clean:
+	rm -rf build

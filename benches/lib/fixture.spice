@@ -1,0 +1,33 @@
+* supply, reference current and baseline target through real source impedances
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+iiref vdd iref 10u
+vvbl vbl_source 0 {vbl}
+rvbl vbl_source vbl 1k
+
+* static mode and trim inputs from 1 kohm drivers; the dac sits at its reset code
+vphys phys_source 0 {phys*vdd}
+rphys phys_source phys 1k
+vsettle settle_source 0 0
+rsettle settle_source settle 1k
+vclk clk_source 0 0
+rclk clk_source clk 1k
+vcode4 code4_source 0 {vdd}
+rcode4 code4_source code4 1k
+vcode3 code3_source 0 0
+rcode3 code3_source code3 1k
+vcode2 code2_source 0 0
+rcode2 code2_source code2 1k
+vcode1 code1_source 0 0
+rcode1 code1_source code1 1k
+vcode0 code0_source 0 0
+rcode0 code0_source code0 1k
+vhalf half_source 0 0
+rhalf half_source half 1k
+
+* strip, charge pulse with 2 ns edges, sampling load
+xsensor in 0 sensor cdet={cdet}
+isignal 0 in dc 0 ac 1 pulse(0 {q/10n} {tpulse} 2n 2n 8n 1)
+cload out 0 2p
+
+xdut vdd 0 in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec saprel

@@ -1,0 +1,253 @@
+.subckt preamp vdd vss in fb pre phys settle ib
+
+* mode decode, physics when phys or settle is high
+xdnp1 dn1 phys vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnp2 cal settle dn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnn1 cal phys vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdnn2 cal settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdip1 pm cal vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives the pre-side switches and the clamp
+xdin1 pm cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdip2 pmb pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drives the 1.5 pf gate of the in-side switch
+xdin2 pmb pm vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xdsp1 stb settle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdsn1 stb settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdsp2 st stb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdsn2 st stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias from ib
+xbib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ sets the load current as a fraction of the load source
+xbpr sgr pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xbrc sgr ib rep vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ holds the replica drain near the folding node
+xbrs rep sgr rdeg vss sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ sets the folding sink current
+xrrep rdeg vss vss sky130_fd_pr__res_high_po w=1 l=30 $ degeneration scaled with the sink
+
+* sink gate filter, bypassed while settle is high for a fast start
+xrsf0 sgr sf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf1 sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf2 sf2 sf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf3 sf3 sf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf4 sf4 sf5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf5 sf5 sf6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf6 sf6 sf7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf7 sf7 sf8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf8 sf8 sf9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf9 sf9 sf10 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf10 sf10 sf11 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf11 sf11 sf12 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf12 sf12 sf13 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf13 sf13 sf14 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf14 sf14 sf15 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf15 sf15 sf16 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf16 sf16 sf17 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf17 sf17 sf18 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf18 sf18 sf19 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf19 sf19 sg vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcsf0 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf1 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf2 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf3 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf4 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf5 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf6 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf7 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf8 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf9 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf10 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf11 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf12 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf13 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf14 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf15 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xsfb sgr st sg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* input device and folding sink
+xin0 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050 $ 3.2 ma over all fingers, gm/id near 13
+xin1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin2 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin3 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin4 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin5 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xsink0 fold sg sdeg0 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3 $ long channel for low 1/f
+xrdeg0 sdeg0 vss vss sky130_fd_pr__res_high_po w=10 l=2 $ 0.1 v of degeneration halves the sink noise
+xsink1 fold sg sdeg1 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xrdeg1 sdeg1 vss vss sky130_fd_pr__res_high_po w=10 l=2
+xsink2 fold sg sdeg2 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xrdeg2 sdeg2 vss vss sky130_fd_pr__res_high_po w=10 l=2
+xsink3 fold sg sdeg3 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
+xrdeg3 sdeg3 vss vss sky130_fd_pr__res_high_po w=10 l=2
+
+* cascode with its gain boost
+xcas pre cg fold vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 0.3 ma, sets the folding-node pole
+* folded pmos-input boost on the folding node; its input noise reaches the signal through the
+* folding node conductance, so the pair runs at 50 ua a side
+xbt0 bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=533.33 l=1 nf=54 ad=77.33 as=80.2 pd=549 ps=569.3 $ 100 ua tail
+xbt1 bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=533.33 l=1 nf=54 ad=77.33 as=80.2 pd=549 ps=569.3
+xba1 da1 fold bt vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xba2 da2 repf bt vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xbsb bsg pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xbsd bsg bsg vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long so the folding sinks add little 1/f noise
+xbs1 da1 bsg vss vss sky130_fd_pr__nfet_01v8 w=60 l=16 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 75 ua
+xbs2 da2 bsg vss vss sky130_fd_pr__nfet_01v8 w=60 l=16 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
+xbcb vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xbcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode puts the folded nodes near 0.4 v
+xbc1 cg vcn da1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbc2 bm vcn da2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbm2 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbm1 cg bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the boost crossover below the folding-node pole
+xrrf_0 rep rf_1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_1 rf_1 rf_2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_2 rf_2 rf_3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_3 rf_3 rf_4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_4 rf_4 rf_5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_5 rf_5 rf_6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_6 rf_6 rf_7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_7 rf_7 rf_8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_8 rf_8 rf_9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_9 rf_9 repf vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcrf_0 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf_1 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf_2 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf_3 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrfb rep st repf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* load gate filter, bypassed while settle is high
+xrlf0 pb lf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf1 lf1 lf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf2 lf2 lf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf3 lf3 lf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf4 lf4 lf5 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf5 lf5 lf6 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf6 lf6 lf7 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf7 lf7 lf8 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf8 lf8 lf9 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf9 lf9 pbf vss sky130_fd_pr__res_high_po w=0.35 l=200
+xclf0 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf1 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf2 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf3 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf4 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf5 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf6 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xclf7 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xlfb pbf stb pb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* cascoded load
+xlds0 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ wide so both load devices stay saturated in 0.5 v at ff, 70 c
+xlds1 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlds2 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlds3 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlds4 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlds5 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlds6 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlds7 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xldc0 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xldc1 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+
+* load boost, holds the load source at about 0.12 v below vdd, tracking vdd, so that the cascode
+* keeps its vds at ff, 70 c, where pre sits only 0.28 v below vdd
+xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=9
+xlrs vlr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlpt0 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 ua tail
+xlpt1 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xla1 la1 pl lt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xla2 la2 vlrf lt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xls1 la1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ 75 ua
+xls2 la2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xlcb vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlcd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode puts the folded nodes near vdd - 0.5 v
+xlc1 pc vcp la1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlc2 lm vcp la2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlm2 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xlm1 pc lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xrvf0 vlr vf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrvf1 vf1 vf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrvf2 vf2 vf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrvf3 vf3 vf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrvf4 vf4 vlrf vss sky130_fd_pr__res_high_po w=0.35 l=200
+xcvf0 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcvf1 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcvf2 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcvf3 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xvfb vlrf stb vlr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* calibration feedback
+xcf0 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcf1 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcf2 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcf3 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xrf0 fb rf1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf4 rf4 rf5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf5 rf5 rf6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf6 rf6 rf7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf7 rf7 rf8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf8 rf8 rf9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf9 rf9 rf10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf10 rf10 rf11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf11 rf11 rf12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf12 rf12 rf13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf13 rf13 rf14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf14 rf14 rf15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf15 rf15 rf16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf16 rf16 rf17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf17 rf17 rf18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf18 rf18 rf19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf19 rf19 pre vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* physics feedback, 40 times cf and 1/40 of rf so the decay stays 500 ns
+xswi fpa pmb fb vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ under 30 ohm at ss, 0 c, 1.62 v
+xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp1 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp2 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp3 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp4 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp5 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp6 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp7 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp8 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp9 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp10 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp11 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp12 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp13 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp14 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp15 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp16 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp17 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp18 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50
+
+* physics compensation, bottom plate switched to vss; a weak pull-up holds the plate at vdd in calibration
+xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc3 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc4 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc5 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc6 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc7 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc8 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc9 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc10 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc11 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xswc ccb pm vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 10 ohm, keeps the cc zero above 500 mhz
+xpuc ccb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so cc leaves pre alone above 10 khz
+cw_ccb ccb vss 150f $ wire load, met3 bottom plate of cc
+
+* calibration clamp
+xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=8
+xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xcls cls pm fb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
+xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+
+cw_in in vss 100f $ wire load
+cw_pre pre vss 50f $ wire load
+cw_fold fold vss 50f $ wire load
+.ends

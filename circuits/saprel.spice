@@ -1,0 +1,21 @@
+.subckt saprel vdd vss in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec
+
+xbias vdd vss iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
+
+* charge-sensitive preamplifier
+xpreamp vdd vss in in pre phys settle ib_pre preamp
+cw_pre pre vss 30f $ wire load, core node to pole-zero network
+
+* pole-zero cancellation and shaper
+xpzc pre sum vss pzc
+cw_sum sum vss 10f $ wire load
+xshaper vdd vss sum vref stage out ib_shp shaper
+xbuffer vdd vss stage out ib_buf buffer
+cw_out out vss 60f $ wire load, buffer to pad and comparator
+xref vdd vss vbl vref ib_ref baseline_ref
+cw_vref vref vss 20f $ wire load
+
+* baseline trim
+xdac vdd vss code4 code3 code2 code1 code0 half settle sum ib_dac trim_dac
+xcomp vdd vss out vbl clk dec ib_cmp comparator
+.ends
