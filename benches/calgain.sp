@@ -24,17 +24,18 @@ meas tran tpeak max_at v(out) from=200n to=900n
 let gain100 = (peak - base) / 4
 let tp100 = (tpeak - 206n) * 1e9
 
-let ratio = gain100 / gain10
-let error10 = 100 * abs(tp10 - 70) / 70
+let ratio = gain100 / tran1.gain10
+let error10 = 100 * abs(tran1.tp10 - 70) / 70
 let error100 = 100 * abs(tp100 - 70) / 70
 let worst = error10
 if error100 > error10
   let worst = error100
 end
-let g10 = gain10 * 1000
+let g10 = tran1.gain10 * 1000
 let g100 = gain100 * 1000
 echo "gain10_mv_per_fc = $&g10"
 echo "gain100_mv_per_fc = $&g100"
+let tp10 = tran1.tp10
 echo "peaking10_ns = $&tp10"
 echo "peaking100_ns = $&tp100"
 echo "gain_ratio = $&ratio"

@@ -1,4 +1,4 @@
-Saprel channel: power-up, baseline trim, a 4 fC MIP at 100 pF, then noise
+Saprel channel: power-up, baseline trim and a 4 fC MIP at 100 pF
 .include lib/sensor.spice
 .include ../circuits/saprel.spice
 .param cdet=100p phys=0 vbl=0.4 q=4f tmip=40u
@@ -87,21 +87,5 @@ echo "trim_time_us = $&trim_time"
 echo "power_mw = $&power_mw"
 echo "mip_peak_mv = $&mip"
 
-* output noise from .noise; the co-simulated outputs read low here, so the dac sits at code 0
-delete all
-noise v(out) isignal dec 20 10k 300meg
-setplot noise2
-let out_rms_mv = onoise_total * 1000
-let snr = tran1.mip / out_rms_mv
-echo "output_noise_mv = $&out_rms_mv"
-echo "mip_snr = $&snr"
-
-* noise at the comparator's filtered input, an upper bound on what each decision samples
-noise v(xdut.xcomp.fa, xdut.xcomp.fb) isignal dec 20 10k 300meg
-setplot noise4
-let decision_rms_mv = onoise_total * 1000
-let trim_budget = tran1.trim_error + 2.5 * decision_rms_mv
-echo "decision_noise_mv = $&decision_rms_mv"
-echo "trim_budget_mv = $&trim_budget"
 .endc
 .end

@@ -18,8 +18,8 @@ tran 0.2n 900n
 meas tran base find v(out) at=190n
 meas tran peak max v(out) from=200n to=900n
 let gain = (peak - base) / 4
-let enc = vrms / gain
-let vrms_mv = vrms * 1000
+let enc = noise2.vrms / gain
+let vrms_mv = noise2.vrms * 1000
 let gain_mv = gain * 1000
 echo "output_noise_mv = $&vrms_mv"
 echo "gain_mv_per_fc = $&gain_mv"

@@ -21,6 +21,7 @@ meas tran peak max v(out) from=200n to=1.2u
 meas tran late find v(out) at=900n
 let phys = 100 * abs(late - base) / (peak - base)
 
+let cal = tran1.cal
 echo "cal_residual_pct = $&cal"
 echo "phys_residual_pct = $&phys"
 .endc

@@ -243,9 +243,9 @@ cw_ccb ccb vss 150f $ wire load, met3 bottom plate of cc
 
 * calibration clamp
 xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=8
-xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=213.33 l=1 nf=22 ad=30.93 as=33.74 pd=219.7 ps=239.7
 xcls cls pm fb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
-xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 cw_in in vss 100f $ wire load
 cw_pre pre vss 50f $ wire load
