@@ -1,7 +1,7 @@
 .subckt preamp vdd vss in fb pre phys settle ib
 
 * mode decode, physics when phys or settle is high
-xdnp1 dn1 phys vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnp1 dn1 phys vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of phys and settle
 xdnp2 cal settle dn1 vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdnn1 cal phys vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdnn2 cal settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -15,16 +15,17 @@ xdsp2 st stb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=
 xdsn2 st stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias from ib
-xbib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ sets the load current as a fraction of the load source
-xbpr sgr pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
-xbrc sgr ib rep vss sky130_fd_pr__nfet_01v8_lvt w=300 l=0.5 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.3 $ holds the replica drain near the folding node
-xbrs rep sgr rdeg vss sky130_fd_pr__nfet_01v8 w=6.3 l=2 nf=1 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ sets the folding sink current
-xrrep rdeg vss vss sky130_fd_pr__res_high_po w=1 l=30 $ degeneration scaled with the sink
+xbib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode for the 10 ua from the bias tree
+xbnp pb ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 40 ua, so pb slews its 90 pf of gates in a few us
+xbpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=426.67 l=1 nf=43 ad=63.31 as=63.31 pd=449.4 ps=449.4 $ same density as the load source, so the ratio sets the load current
+xbpr sgr pb vdd vdd sky130_fd_pr__pfet_01v8 w=426.67 l=1 nf=43 ad=63.31 as=63.31 pd=449.4 ps=449.4 $ 40 ua replica, charges the sink filter quickly
+xbrc0 sgr ib rep vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638 $ lvt, wide so the replica drain sits near 0.33 v
+xbrc1 sgr ib rep vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.9 pd=617.4 ps=638
+xbrs rep sgr rdeg vss sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=3 ad=4.872 as=4.872 pd=34.76 ps=34.76 $ replica of one sink at 1/95 of its current
+xrrep rdeg vss vss sky130_fd_pr__res_high_po w=1 l=5.5 $ degeneration of the replica, scaled by its current
 
 * sink gate filter, bypassed while settle is high for a fast start
-xrsf0 sgr sf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrsf0 sgr sf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ sink gate filter, 20 units of 200 kohm with 82 pf
 xrsf1 sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrsf2 sf2 sf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrsf3 sf3 sf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -44,7 +45,7 @@ xrsf16 sf16 sf17 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrsf17 sf17 sf18 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrsf18 sf18 sf19 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrsf19 sf19 sg vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcsf0 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcsf0 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 82 pf in 16 units
 xcsf1 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcsf2 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcsf3 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -60,7 +61,8 @@ xcsf12 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcsf13 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcsf14 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcsf15 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsfb sgr st sg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsfb sgr st sg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass while settle is high
+xsfp sgr stb sg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos half of the bypass, the nmos alone is weak at ss, 0 c
 
 * input device and folding sink
 xin0 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050 $ 3.2 ma over all fingers, gm/id near 13
@@ -69,8 +71,8 @@ xin2 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=1
 xin3 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 xin4 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 xin5 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xsink0 fold sg sdeg0 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3 $ long channel for low 1/f
-xrdeg0 sdeg0 vss vss sky130_fd_pr__res_high_po w=10 l=2 $ 0.1 v of degeneration halves the sink noise
+xsink0 fold sg sdeg0 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3 $ four sinks of 0.95 ma, l=2 for low 1/f noise
+xrdeg0 sdeg0 vss vss sky130_fd_pr__res_high_po w=10 l=2 $ about 0.1 v of degeneration halves the sink noise
 xsink1 fold sg sdeg1 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
 xrdeg1 sdeg1 vss vss sky130_fd_pr__res_high_po w=10 l=2
 xsink2 fold sg sdeg2 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
@@ -79,25 +81,27 @@ xsink3 fold sg sdeg3 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 p
 xrdeg3 sdeg3 vss vss sky130_fd_pr__res_high_po w=10 l=2
 
 * cascode with its gain boost
-xcas pre cg fold vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 0.3 ma, sets the folding-node pole
+* the boost holds the folding node at the replica level; without it the big input and sink
+* devices leave about 0.4 kohm there and the gain stops near 60 db
+xcas pre cg fold vss sky130_fd_pr__nfet_01v8_lvt w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 0.6 ma, l=0.5 keeps its gate small for the boost
 * folded pmos-input boost on the folding node; its input noise reaches the signal through the
 * folding node conductance, so the pair runs at 50 ua a side
 xbt0 bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=533.33 l=1 nf=54 ad=77.33 as=80.2 pd=549 ps=569.3 $ 100 ua tail
 xbt1 bt pb vdd vdd sky130_fd_pr__pfet_01v8 w=533.33 l=1 nf=54 ad=77.33 as=80.2 pd=549 ps=569.3
-xba1 da1 fold bt vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xba2 da2 repf bt vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xbsb bsg pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xba1 da1 fold bt vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ boost pair, 50 ua a side, wide for weak inversion and low noise
+xba2 da2 repf bt vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2 $ matched to xba1
+xbsb bsg pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ 10 ua into the sink diode
 xbsd bsg bsg vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ long so the folding sinks add little 1/f noise
 xbs1 da1 bsg vss vss sky130_fd_pr__nfet_01v8 w=60 l=16 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ 75 ua
-xbs2 da2 bsg vss vss sky130_fd_pr__nfet_01v8 w=60 l=16 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32
-xbcb vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8
+xbs2 da2 bsg vss vss sky130_fd_pr__nfet_01v8 w=60 l=16 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ matched to xbs1
+xbcb vcn pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ 10 ua into the cascode diode
 xbcd vcn vcn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ weak diode puts the folded nodes near 0.4 v
-xbc1 cg vcn da1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbc1 cg vcn da1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folded cascode of the boost
 xbc2 bm vcn da2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xbm2 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbm1 cg bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbm2 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ boost mirror, lvt for headroom to the cascode gate
+xbm1 cg bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output at the folding-node side
 xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the boost crossover below the folding-node pole
-xrrf_0 rep rf_1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrrf_0 rep rf_1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ replica filter, 2 mohm with 20 pf
 xrrf_1 rf_1 rf_2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrrf_2 rf_2 rf_3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrrf_3 rf_3 rf_4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -111,10 +115,10 @@ xcrf_0 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcrf_1 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcrf_2 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcrf_3 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrfb rep st repf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrfb rep st repf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of the replica filter while settle is high
 
 * load gate filter, bypassed while settle is high
-xrlf0 pb lf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xrlf0 pb lf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ load gate filter, 2 mohm with 41 pf
 xrlf1 lf1 lf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrlf2 lf2 lf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrlf3 lf3 lf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -132,7 +136,8 @@ xclf4 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclf5 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclf6 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xclf7 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xlfb pbf stb pb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xlfb pbf stb pb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of the load gate filter while settle is high
+xlfn pbf st pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xlfb a transmission gate, since pb sits mid-rail at ss, 0 c
 
 * cascoded load
 xlds0 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ wide so both load devices stay saturated in 0.5 v at ff, 70 c
@@ -143,26 +148,26 @@ xlds4 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=
 xlds5 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 xlds6 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 xlds7 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
-xldc0 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
+xldc0 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ 0.6 ma, l=0.5 so the boost drives a small gate
 xldc1 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
 
 * load boost, holds the load source at about 0.12 v below vdd, tracking vdd, so that the cascode
 * keeps its vds at ff, 70 c, where pre sits only 0.28 v below vdd
-xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=9
-xlrs vlr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=9 $ 10 ua through 9 kohm sets vds of the load source
+xlrs vlr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference current for xrlr
 xlpt0 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 ua tail
 xlpt1 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xla1 la1 pl lt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-xla2 la2 vlrf lt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
+xla1 la1 pl lt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ load boost pair, 50 ua a side
+xla2 la2 vlrf lt vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ matched to xla1
 xls1 la1 pb vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ 75 ua
-xls2 la2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8
-xlcb vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xls2 la2 pb vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ matched to xls1
+xlcb vcp ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua into the cascode diode
 xlcd vcp vcp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ weak diode puts the folded nodes near vdd - 0.5 v
-xlc1 pc vcp la1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xlc1 pc vcp la1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ folded cascode of the load boost
 xlc2 lm vcp la2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xlm2 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xlm1 pc lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrvf0 vlr vf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
+xlm2 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load boost mirror
+xlm1 pc lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output at the load-source side
+xrvf0 vlr vf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ reference filter, 1 mohm with 20 pf to vdd
 xrvf1 vf1 vf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrvf2 vf2 vf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrvf3 vf3 vf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -171,14 +176,14 @@ xcvf0 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcvf1 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcvf2 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcvf3 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xvfb vlrf stb vlr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xvfb vlrf stb vlr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of the reference filter while settle is high
 
 * calibration feedback
-xcf0 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcf0 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf, 4 units of 0.125 pf, same unit as cpz
 xcf1 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcf2 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcf3 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-xrf0 fb rf1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrf0 fb rf1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ rf, 20 units of 50.7 kohm
 xrf1 rf1 rf2 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf2 rf2 rf3 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf3 rf3 rf4 vss sky130_fd_pr__res_high_po w=0.35 l=50
@@ -200,8 +205,8 @@ xrf18 rf18 rf19 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf19 rf19 pre vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * physics feedback, 40 times cf and 1/40 of rf so the decay stays 500 ns
-xswi fpa pmb fb vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=0.35 nf=50 ad=72.5 as=75.4 pd=514.5 ps=535.1 $ under 30 ohm at ss, 0 c, 1.62 v
-xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xswi fpa pmb fb vdd sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ under 30 ohm at ss, 0 c, 1.62 v
+xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ cf_phys, 20 units of 1 pf
 xcfp1 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp2 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp3 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -221,11 +226,11 @@ xcfp16 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp17 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp18 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50 $ rf/40 with the 160 unit-equivalents of cf_phys
 xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * physics compensation, bottom plate switched to vss; a weak pull-up holds the plate at vdd in calibration
-xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 12 units of 5.15 pf, switched in physics mode
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc3 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -242,10 +247,10 @@ xpuc ccb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 
 cw_ccb ccb vss 150f $ wire load, met3 bottom plate of cc
 
 * calibration clamp
-xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=8
-xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=213.33 l=1 nf=22 ad=30.93 as=33.74 pd=219.7 ps=239.7
+xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 70 kohm at 2.5 ua lifts the clamp gate 0.17 v above pre
+xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=1 nf=3 ad=5.156 as=5.156 pd=36.72 ps=36.72 $ 2.5 ua, small so its output resistance does not load pre at ff, 70 c
 xcls cls pm fb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
-xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt clamp, l=1 keeps its leakage at rest under 0.1 na at ff, 70 c
 
 cw_in in vss 100f $ wire load
 cw_pre pre vss 50f $ wire load

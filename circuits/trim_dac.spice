@@ -25,7 +25,7 @@ xnsinkp pbias ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 p
 xcpdrain pdrain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf sets the loop crossover near 1 mhz, below the follower pole
 xnfollown vdd ndrain nbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnsinkn nbias ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
-xcndrain ndrain vss sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85 $ 0.2 pf, same crossover for the 8 lsb diode
+xcndrain ndrain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf keeps the 8 lsb loop stable at ff, 70 c with the gate filter released
 
 * gate filters, 2 mohm into the unit gates; the follower and reference noise would otherwise
 * reach sum directly. settle shorts them during power-up so that the filters start charged
