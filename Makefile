@@ -20,7 +20,7 @@ test: deps
 
 # the whole channel at typical: figures on the terminal, pulse and trim plot in doc/
 channel: build deps
-	$(SIGNOFF) sim $(CONFIG) channel --corner tt
+	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 	$(PYTHON) scripts/plot_channel.py build/signoff/saprel.sim.channel/spec/channel/tt/channel_wave.txt doc/channel_tt.png
 
 signoff: build

@@ -66,3 +66,11 @@ def test_main_needs_the_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
     assert channel_bench.main() == 2
+
+
+def test_plot_reader_rejects_a_wrong_table(tmp_path):
+    import plot_channel
+    table = tmp_path / "wave.txt"
+    table.write_text("0 1 0 2\n1 1 1 2\n")
+    with pytest.raises(ValueError):
+        plot_channel.read_wave(table)
