@@ -4,17 +4,7 @@ Saprel loop: preamplifier and shaper loop gain by double injection
 .param preamp_v=0 preamp_i=0 shaper_v=0 shaper_i=0
 .option num_threads=1
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
-iiref vdd iref 10u
-vvbl vbl_source 0 {vbl}
-rvbl vbl_source vbl 1k
-vphys phys_source 0 {phys*vdd}
-rphys phys_source phys 1k
-vsettle settle_source 0 0
-rsettle settle_source settle 1k
-vclk clk_source 0 0
-rclk clk_source clk 1k
+.include lib/supplies.spice
 vcode4 code4_source 0 {vdd}
 rcode4 code4_source code4 1k
 vlow low_source 0 0
