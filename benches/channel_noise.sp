@@ -4,19 +4,9 @@ Saprel channel noise: calibration mode at 100 pF with the trim code held by stat
 .param cdet=100p phys=0 vbl=0.4 code=16
 .option num_threads=1 reltol=1e-4 abstol=1e-14 chgtol=1e-16
 
-vsupply supply 0 {vdd}
-rsupply supply vdd 0.1
-iiref vdd iref 10u
-vvbl vbl_source 0 {vbl}
-rvbl vbl_source vbl 1k
-vphys phys_source 0 {phys*vdd}
-rphys phys_source phys 1k
-vclk clk_source 0 0
-rclk clk_source clk 1k
+.include lib/supplies.spice
 
 * trimmed state of the search: settle and half low, code from the transient
-vsettle settle_source 0 0
-rsettle settle_source settle 1k
 vhalf half_source 0 0
 rhalf half_source half 1k
 vcode4 code4_source 0 {vdd*floor(code/16)}

@@ -5,6 +5,7 @@ trimmed code in a second deck, so that the co-simulator is never asked to serve 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR. Prints every figure of both decks and the two that combine them.
 """
+import math
 import os
 import re
 import subprocess
@@ -34,7 +35,7 @@ def figures(text, wanted):
                 value = float(match.group(2))
             except ValueError:
                 raise BenchError(f"figure {match.group(1)} is not a number: {match.group(2)!r}")
-            if value != value or value in (float("inf"), float("-inf")):
+            if not math.isfinite(value):
                 raise BenchError(f"figure {match.group(1)} is not finite")
             found[match.group(1)] = value
     missing = [name for name in wanted if name not in found]
