@@ -11,6 +11,7 @@ noise v(out) isignal dec 20 10k 300meg 1
 setplot noise2
 let vrms = onoise_total
 print vrms
+print all > noise_contributions.txt
 
 * peak per fC from a 4 fC transient in the same deck
 save v(out)

@@ -1,11 +1,11 @@
-.subckt baseline_ref vdd vss vbl vref ib
+.subckt baseline_ref vdd vddin vss vbl vref ib
 .param wrep=40 lrep=0.5 nrep=4 nsink=2
 
 * replica of the preamplifier input branch at 0.5 ua per um
 xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmsink vrep ib vss vss sky130_fd_pr__nfet_01v8 w={4*nsink} l=1 nf={nsink}
 + ad={int((nsink+1)/2)*4*0.29} as={int((nsink+2)/2)*4*0.29} pd={2*int((nsink+1)/2)*(4+0.29)} ps={2*int((nsink+2)/2)*(4+0.29)} $ nsink times ib
-xmrep vrep vrep vdd vdd sky130_fd_pr__pfet_01v8_lvt w={wrep} l={lrep} nf={nrep}
+xmrep vrep vrep vddin vddin sky130_fd_pr__pfet_01v8_lvt w={wrep} l={lrep} nf={nrep}
 + ad={int((nrep+1)/2)*wrep/nrep*0.29} as={int((nrep+2)/2)*wrep/nrep*0.29}
 + pd={2*int((nrep+1)/2)*(wrep/nrep+0.29)} ps={2*int((nrep+2)/2)*(wrep/nrep+0.29)} $ same l and current density as the input device
 

@@ -9,6 +9,6 @@ xmsrc out pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=24 ad=34.8 as=3
 xmdrv out stage vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ moderate inversion for gm into 2 pf
 
 * miller compensation
-xcc stage cz sky130_fd_pr__cap_mim_m3_1 w=11 l=11 $ 0.25 pf, crossover near 100 mhz
+xcc stage cz sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf, crossover near 20 mhz, which takes the wideband part out of the output noise
 xrz cz out vss sky130_fd_pr__res_high_po w=0.35 l=2 $ about 3 kohm, zero near the output pole
 .ends buffer

@@ -1,4 +1,4 @@
-.subckt preamp vdd vss in fb pre phys settle ib
+.subckt preamp vdd vddin vss in fb pre phys settle ib sgr sg rep repf pb pbf vlr vlrf icgr icg
 
 * mode decode, physics when phys or settle is high
 xdnp1 dn1 phys vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of phys and settle
@@ -9,10 +9,6 @@ xdip1 pm cal vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=
 xdin1 pm cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdip2 pmb pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drives the 1.5 pf gate of the in-side switch
 xdin2 pmb pm vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xdsp1 stb settle vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdsn1 stb settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdsp2 st stb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdsn2 st stb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias from ib
 xbib ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ local diode for the 10 ua from the bias tree
@@ -24,53 +20,13 @@ xbrc1 sgr ib rep vss sky130_fd_pr__nfet_01v8_lvt w=600 l=0.5 nf=60 ad=87 as=89.9
 xbrs rep sgr rdeg vss sky130_fd_pr__nfet_01v8 w=25.2 l=2 nf=3 ad=4.872 as=4.872 pd=34.76 ps=34.76 $ replica of one sink at 1/95 of its current
 xrrep rdeg vss vss sky130_fd_pr__res_high_po w=1 l=5.5 $ degeneration of the replica, scaled by its current
 
-* sink gate filter, bypassed while settle is high for a fast start
-xrsf0 sgr sf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ sink gate filter, 20 units of 200 kohm with 82 pf
-xrsf1 sf1 sf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf2 sf2 sf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf3 sf3 sf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf4 sf4 sf5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf5 sf5 sf6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf6 sf6 sf7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf7 sf7 sf8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf8 sf8 sf9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf9 sf9 sf10 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf10 sf10 sf11 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf11 sf11 sf12 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf12 sf12 sf13 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf13 sf13 sf14 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf14 sf14 sf15 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf15 sf15 sf16 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf16 sf16 sf17 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf17 sf17 sf18 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf18 sf18 sf19 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrsf19 sf19 sg vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcsf0 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 82 pf in 16 units
-xcsf1 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf2 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf3 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf4 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf5 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf6 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf7 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf8 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf9 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf10 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf11 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf12 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf13 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf14 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcsf15 sg vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xsfb sgr st sg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass while settle is high
-xsfp sgr stb sg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ pmos half of the bypass, the nmos alone is weak at ss, 0 c
-
 * input device and folding sink
-xin0 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050 $ 3.2 ma over all fingers, gm/id near 13
-xin1 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xin2 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xin3 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xin4 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
-xin5 fold in vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin0 ind in vddin vddin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050 $ 3.2 ma over all fingers, gm/id near 13
+xin1 ind in vddin vddin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin2 ind in vddin vddin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin3 ind in vddin vddin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin4 ind in vddin vddin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
+xin5 ind in vddin vddin sky130_fd_pr__pfet_01v8_lvt w=1000 l=0.5 nf=100 ad=145 as=147.9 pd=1029 ps=1050
 xsink0 fold sg sdeg0 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3 $ four sinks of 0.95 ma, l=2 for low 1/f noise
 xrdeg0 sdeg0 vss vss sky130_fd_pr__res_high_po w=10 l=2 $ about 0.1 v of degeneration halves the sink noise
 xsink1 fold sg sdeg1 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
@@ -79,6 +35,13 @@ xsink2 fold sg sdeg2 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 p
 xrdeg2 sdeg2 vss vss sky130_fd_pr__res_high_po w=10 l=2
 xsink3 fold sg sdeg3 vss sky130_fd_pr__nfet_01v8 w=600 l=2 nf=30 ad=87 as=92.8 pd=608.7 ps=649.3
 xrdeg3 sdeg3 vss vss sky130_fd_pr__res_high_po w=10 l=2
+
+* input cascode, keeps the folding node free of the input devices' output conductance
+xic0 fold icg ind vddin sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=609.7 ps=629.9 $ 1.6 ma each
+xic1 fold icg ind vddin sky130_fd_pr__pfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=609.7 ps=629.9
+xricb vddin icr vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm at 10 ua, the input devices' vsd
+xicr icgr icgr icr vddin sky130_fd_pr__pfet_01v8 w=3.75 l=0.15 nf=1 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ input cascode at 1/320 of its current
+xicb icgr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
 
 * cascode with its gain boost
 * the boost holds the folding node at the replica level; without it the big input and sink
@@ -101,43 +64,6 @@ xbc2 bm vcn da2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16
 xbm2 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ boost mirror, lvt for headroom to the cascode gate
 xbm1 cg bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output at the folding-node side
 xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the boost crossover below the folding-node pole
-xrrf_0 rep rf_1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ replica filter, 2 mohm with 20 pf
-xrrf_1 rf_1 rf_2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_2 rf_2 rf_3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_3 rf_3 rf_4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_4 rf_4 rf_5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_5 rf_5 rf_6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_6 rf_6 rf_7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_7 rf_7 rf_8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_8 rf_8 rf_9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrrf_9 rf_9 repf vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcrf_0 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcrf_1 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcrf_2 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcrf_3 repf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrfb rep st repf vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of the replica filter while settle is high
-
-* load gate filter, bypassed while settle is high
-xrlf0 pb lf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ load gate filter, 2 mohm with 41 pf
-xrlf1 lf1 lf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf2 lf2 lf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf3 lf3 lf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf4 lf4 lf5 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf5 lf5 lf6 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf6 lf6 lf7 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf7 lf7 lf8 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf8 lf8 lf9 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrlf9 lf9 pbf vss sky130_fd_pr__res_high_po w=0.35 l=200
-xclf0 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf1 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf2 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf3 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf4 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf5 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf6 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xclf7 pbf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xlfb pbf stb pb vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of the load gate filter while settle is high
-xlfn pbf st pb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ with xlfb a transmission gate, since pb sits mid-rail at ss, 0 c
 
 * cascoded load
 xlds0 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ wide so both load devices stay saturated in 0.5 v at ff, 70 c
@@ -153,7 +79,7 @@ xldc1 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd
 
 * load boost, holds the load source at about 0.12 v below vdd, tracking vdd, so that the cascode
 * keeps its vds at ff, 70 c, where pre sits only 0.28 v below vdd
-xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=9 $ 10 ua through 9 kohm sets vds of the load source
+xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 10 ua through 16 kohm sets vds of the load source, 3 to 5 ut above its saturation
 xlrs vlr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference current for xrlr
 xlpt0 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 ua tail
 xlpt1 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -167,16 +93,6 @@ xlc1 pc vcp la1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=3
 xlc2 lm vcp la2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlm2 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load boost mirror
 xlm1 pc lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output at the load-source side
-xrvf0 vlr vf1 vss sky130_fd_pr__res_high_po w=0.35 l=200 $ reference filter, 1 mohm with 20 pf to vdd
-xrvf1 vf1 vf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrvf2 vf2 vf3 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrvf3 vf3 vf4 vss sky130_fd_pr__res_high_po w=0.35 l=200
-xrvf4 vf4 vlrf vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcvf0 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcvf1 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcvf2 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcvf3 vlrf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xvfb vlrf stb vlr vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass of the reference filter while settle is high
 
 * calibration feedback
 xcf0 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf, 4 units of 0.125 pf, same unit as cpz
@@ -253,6 +169,8 @@ xcls cls pm fb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd
 xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt clamp, l=1 keeps its leakage at rest under 0.1 na at ff, 70 c
 
 cw_in in vss 100f $ wire load
+xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.75 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
 cw_pre pre vss 50f $ wire load
 cw_fold fold vss 50f $ wire load
+cw_ind ind vss 50f $ wire load
 .ends

@@ -1,9 +1,10 @@
-.subckt saprel vdd vss in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec
+.subckt saprel vdd vddin vss in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec
 
 xbias vdd vss iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
 
 * charge-sensitive preamplifier
-xpreamp vdd vss in in pre phys settle ib_pre preamp
+xpreamp vdd vddin vss in in pre phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
+xfilter vdd vddin vss settle sgr sg rep repf pb pbf vlr vlrf icgr icg preamp_filter
 cw_pre pre vss 30f $ wire load, core node to pole-zero network
 
 * pole-zero cancellation and shaper
@@ -12,7 +13,7 @@ cw_sum sum vss 10f $ wire load
 xshaper vdd vss sum vref stage out ib_shp shaper
 xbuffer vdd vss stage out ib_buf buffer
 cw_out out vss 60f $ wire load, buffer to pad and comparator
-xref vdd vss vbl vref ib_ref baseline_ref
+xref vdd vddin vss vbl vref ib_ref baseline_ref
 cw_vref vref vss 20f $ wire load
 
 * baseline trim

@@ -19,4 +19,4 @@ xsensor in 0 sensor cdet={cdet}
 isignal 0 in dc 0 ac 1 pulse(0 {q/10n} {tpulse} 2n 2n 8n 1)
 cload out 0 2p
 
-xdut vdd 0 in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec saprel
+xdut vdd vddin 0 in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec saprel

@@ -1,6 +1,8 @@
 * supply, reference current and baseline target through real source impedances
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
+vsupplyin supplyin 0 {vdd}
+rsupplyin supplyin vddin 0.1
 iiref vdd iref 10u
 vvbl vbl_source 0 {vbl}
 rvbl vbl_source vbl 1k
