@@ -7,7 +7,7 @@ xdnn1 cal phys vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 xdnn2 cal settle vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdip1 pm cal vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ drives the pre-side switches and the clamp
 xdin1 pm cal vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdip2 pmb pm vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drives the 1.5 pf gate of the in-side switch
+xdip2 pmb pm vddin vddin sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ drives the 1.5 pf gate of the in-side switch from vddin, so vdd does not reach in through it
 xdin2 pmb pm vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * bias from ib
@@ -121,7 +121,7 @@ xrf18 rf18 rf19 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf19 rf19 pre vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * physics feedback, 40 times cf and 1/40 of rf so the decay stays 500 ns
-xswi fpa pmb fb vdd sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ under 30 ohm at ss, 0 c, 1.62 v
+xswi fpa pmb fb vddin sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ under 30 ohm at ss, 0 c, 1.62 v; its well is on vddin
 xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ cf_phys, 20 units of 1 pf
 xcfp1 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp2 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
@@ -165,7 +165,7 @@ cw_ccb ccb vss 150f $ wire load, met3 bottom plate of cc
 * calibration clamp
 xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 70 kohm at 2.5 ua lifts the clamp gate 0.17 v above pre
 xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=1 nf=3 ad=5.156 as=5.156 pd=36.72 ps=36.72 $ 2.5 ua, small so its output resistance does not load pre at ff, 70 c
-xcls cls pm fb vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
+xcls cls pm fb vddin sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
 xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt clamp, l=1 keeps its leakage at rest under 0.1 na at ff, 70 c
 
 cw_in in vss 100f $ wire load
