@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/saprel.toml
 
-.PHONY: all build test channel plots signoff clean deps
+.PHONY: all build test channel plots signoff crossings clean deps
 
 all: build
 
@@ -28,3 +28,8 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# the range crossings, once and outside CI: every figure, misses too, goes to doc/crossings.rst
+crossings: build
+	-$(SIGNOFF) run crossings/crossings.toml
+	$(PYTHON) scripts/crossings_table.py crossings/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings.rst
