@@ -63,6 +63,7 @@ xcicf1 icg vddin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcicf2 icg vddin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcicf3 icg vddin sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xicfb icg stb icgr vddin sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ bypass while settle is high
+xicfn icg st icgr vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ nmos half of the bypass, since icg sits near 0.36 v at ss, 0 c where the pmos is off
 
 * folding-node reference, 2 mohm with 20 pf
 xrrf_0 rep rf_1 vss sky130_fd_pr__res_high_po w=0.35 l=200

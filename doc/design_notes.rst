@@ -46,6 +46,55 @@ Slow bias start-up at ss_cold
    nearly off at 0 C. Fix: 40 uA into the load diode and the sink replica, transmission-gate
    bypasses. Result: 0.63 mV at ss_cold.
 
+Supply as the input reference
+   Symptom: a 1 mV step on vdd gave -285 mV at out at tt, 100 fC at the input. Cause: the
+   input devices had their sources at vdd, and the strip returns to ground, so every change of
+   vdd was a change of the input's gate-source voltage. Fix: the input devices, their cascode
+   bias, the physics switch's well and gate drive and the baseline replica take vddin, a port
+   meant to be decoupled on the board to the strip's return. Two paths remained: the 5 pF filter
+   of the DAC's PMOS gates went to vss, so their source-gate voltage followed vdd (0.63 fC), and
+   the physics switch's well coupled vdd to in. The DAC filter now goes to vdd.
+
+Noise of the boost amplifiers
+   Symptom: at ff_hot the two boost amplifiers carried 37 % of the output noise and the input
+   devices 17 %. Cause: the folding-node boost's input noise reached the signal through the
+   input devices' output conductance at the folding node (about 2.5 mS), and the load source
+   sat 0.097 V from its saturation edge, so its output conductance (about 1 mS) did the same for
+   the load boost. Fix: a PMOS cascode on the input devices, which takes their conductance off
+   the folding node, and 16 kOhm instead of 9 kOhm for the load source's drain reference, which
+   puts it 0.16 V from vdd. The boost groups now carry 7.6 % and 1.9 % at ff_hot.
+
+Input cascode gate noise
+   Symptom: 6.6 mV rms at out once the input cascode was in. Cause: its gate bias came straight
+   from a 10 uA mirror, and the input devices' output conductance turns the cascode's source
+   movement into signal current. Fix: a 2 MOhm, 20 pF filter to vddin, bypassed while settle is
+   high.
+
+Folding-node boost removed and restored
+   Symptom: with the input cascode the boost looked redundant, but without it the open-loop
+   gain fell to about 67 dB. Cause: the sinks alone leave about 2 kOhm at the folding node, so
+   the unboosted NMOS cascode gives only about 160 kOhm. Fix: the boost stays; its noise is now
+   small because the node's conductance is.
+
+Wideband noise of the shaper
+   Symptom: doubling the shaper's input stage current left its share of the output noise
+   unchanged. Cause: above the shaping band the shaper's noise gain is set by the summing node's
+   capacitance over Cs, up to the loop's crossover near 80 MHz, so a higher gm only widened the
+   band. Fix: the buffer's Miller capacitor from 0.25 pF to 1 pF, crossover near 20 MHz. At
+   1.5 pF the buffer slewed on a 10 pC physics pulse and the physics residual reached 1.3 % at
+   ss_cold.
+
+Half the load current
+   Symptom: preamplifier phase margin 25 deg at ss_cold, 10 pF, calibration. Cause: with the
+   load at 0.3 mA the NMOS cascode's gm, and with it the folding-node pole, halved while the
+   crossover rose. Fix: back to 0.6 mA.
+
+Input cascode pole at 10 pF
+   Symptom: phase margin 57.7 deg at ss_cold, 10 pF, calibration. Cause: the input cascode adds
+   a pole at the input devices' drains, near 600 MHz, to the folding-node pole. Fix: the cascode
+   at l = 0.15 and 0.75 pF from pre to vss, which brings the crossover there from 92 MHz to
+   74 MHz (63.7 deg).
+
 Calibration clamp
    Symptom: after 10 pC in calibration mode the output is 1.75 % off at tt and 34 % at ss_cold
    700 ns later. Cause: the clamp, a low-threshold PMOS from in to pre with its gate 0.17 V

@@ -8,17 +8,17 @@ import sys
 from pathlib import Path
 
 GROUPS = (
-    ("input", r"xpreamp\.xin\d"),
-    ("input_cascode", r"xpreamp\.(xic\d|xicr|xicb|xricb)$"),
-    ("sinks", r"xpreamp\.xsink\d"),
+    ("input", r"xpreamp\.xin\w*"),
+    ("input_cascode", r"xpreamp\.(xic\w*|xicr|xicb)"),
+    ("sinks", r"xpreamp\.xsink\w*"),
     ("fold_boost", r"xpreamp\.(xba|xbs|xbm|xbc|xbt)\w*"),
-    ("load_boost", r"xpreamp\.(xla|xls|xlm|xlc|xlpt|xlrs|xrlr)\w*"),
-    ("loads", r"xpreamp\.(xlds|xldc|xcas)\d*"),
-    ("resistors", r"(xpreamp\.(xrf|xrfp|xrdeg)\d+|xpzc\.\w+|xshaper\.xrs\d+)"),
-    ("shaper", r"(xshaper|xbuffer)\.\w+"),
-    ("dac", r"xdac\.\w+"),
-    ("bias_and_filters", r"(xbias|xfilter|xref|xcomp)\.\w+|xpreamp\.\w+"),
-    ("sensor_and_bench", r"xsensor\.\w+|bench\.\w+"),
+    ("load_boost", r"xpreamp\.(xla|xls|xlm|xlc|xlpt|xlrs)\w*"),
+    ("loads", r"xpreamp\.(xlds|xldc|xcas)\w*"),
+    ("resistors", r"res:(xpreamp|xpzc|xshaper)\.\w+"),
+    ("shaper", r"(res:)?(xshaper|xbuffer)\.\w+"),
+    ("dac", r"(res:)?xdac\.\w+"),
+    ("bias_and_filters", r"(res:)?((xbias|xfilter|xref|xcomp)\.\w+|xpreamp\.\w+)"),
+    ("sensor_and_bench", r"(res:)?(xsensor\.\w+|bench\.\w+)"),
 )
 TOTAL = re.compile(r"^onoise_total\s*=\s*(\S+)$")
 MOS = re.compile(r"^onoise_total\.m\.(\S+)\.msky130_fd_pr__\w+(\.\w+)?\s*=\s*(\S+)$")
@@ -63,13 +63,15 @@ def devices(lines):
                 if match.group(3):
                     continue
                 name, value = KIT_PARTS.sub("", match.group(2)), match.group(4)
+                if match.group(1) == "r":
+                    name = "res:" + name.removeprefix("xdut.")
             else:
                 match = BENCH.match(line)
                 if not match:
                     raise SharesError(f"unparsed line {line!r}")
                 if match.group(2):
                     continue
-                name, value = "bench." + match.group(1), match.group(3)
+                name, value = "res:bench." + match.group(1), match.group(3)
         name = name.removeprefix("xdut.")
         found[name] = found.get(name, 0.0) + number(value, line) ** 2
     if total is None or total <= 0:
