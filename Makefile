@@ -6,7 +6,17 @@ CONFIG := signoff/saprel.toml
 
 all: build
 
-build: build/trim_sar.vvp
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+build: build/trim_sar.vvp build/extracted/preamp_merged.spice
+
+build/gds/preamp.gds: layout/preamp.py
+	$(KLAYOUT_PYTHON) layout/preamp.py
+
+# magic writes every finger as a device of its own; the merged netlist is the one simulated
+build/extracted/preamp_merged.spice: build/gds/preamp.gds circuits/preamp.spice layout/extract.toml scripts/merge_fingers.py
+	$(SIGNOFF) extract layout/extract.toml preamp
+	$(PYTHON) scripts/merge_fingers.py build/extracted/preamp.spice $@ circuits/preamp.spice
 
 build/trim_sar.vvp: rtl/trim_sar.sv rtl/trim_sar_cosim.sv
 	mkdir -p build

@@ -1,4 +1,4 @@
-Saprel channel noise: calibration mode at 100 pF with the trim code held by static drivers
+Saprel channel noise and settled baseline: calibration mode at 100 pF with the code held by static drivers
 .include lib/sensor.spice
 .include ../circuits/saprel.spice
 .param cdet=100p phys=0 vbl=0.4 code=16
@@ -26,10 +26,14 @@ cload out 0 2p
 
 xdut vdd vddin 0 in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec saprel
 
+* the trimmed baseline is judged at the operating point, since out still moves by tenths of a
+* millivolt for 200 us after done
 .control
 op
 let held = 16*(v(code4) gt 0.9) + 8*(v(code3) gt 0.9) + 4*(v(code2) gt 0.9) + 2*(v(code1) gt 0.9) + (v(code0) gt 0.9)
+let settled_error = abs(v(out) - v(vbl)) * 1000
 echo "noise_code = $&held"
+echo "trim_error_mv = $&settled_error"
 noise v(out) isignal dec 20 10k 300meg
 setplot noise2
 let out_rms_mv = onoise_total * 1000
@@ -40,5 +44,14 @@ noise v(xdut.xcomp.fa, xdut.xcomp.fb) isignal dec 20 10k 300meg
 setplot noise4
 let decision_rms_mv = onoise_total * 1000
 echo "decision_noise_mv = $&decision_rms_mv"
+
+* untrimmed baseline at trim_sar's reset code, calibration feedback and leakage in place
+alterparam code = 16
+reset
+op
+let held = 16*(v(code4) gt 0.9) + 8*(v(code3) gt 0.9) + 4*(v(code2) gt 0.9) + 2*(v(code1) gt 0.9) + (v(code0) gt 0.9)
+let untrimmed_error = (v(out) - v(vbl)) * 1000
+echo "reset_code = $&held"
+echo "untrimmed_error_mv = $&untrimmed_error"
 .endc
 .end

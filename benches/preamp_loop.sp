@@ -1,6 +1,7 @@
 Saprel preamp_loop: preamplifier loop gain with its strip and the pole-zero network as load
 .include lib/sensor.spice
 .include ../circuits/pzc.spice
+.include ../circuits/preamp_filter.spice
 .param cdet=100p phys=0 vsum=0.83
 .option num_threads=1
 

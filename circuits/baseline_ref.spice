@@ -1,13 +1,27 @@
 .subckt baseline_ref vdd vddin vss vbl vref ib
-.param wrep=40 lrep=0.5 nrep=4 nsink=2
+.param wrep=37.5 lrep=0.5 nrep=4 nsink=2
 
-* replica of the preamplifier input branch at 0.5 ua per um
-xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmsink vrep ib vss vss sky130_fd_pr__nfet_01v8 w={4*nsink} l=1 nf={nsink}
+* replica of the preamplifier input branch
+xmib ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the copies hold their current over the drain voltages they see
+xmsink sense ib vss vss sky130_fd_pr__nfet_01v8 w={4*nsink} l=4 nf={nsink}
 + ad={int((nsink+1)/2)*4*0.29} as={int((nsink+2)/2)*4*0.29} pd={2*int((nsink+1)/2)*(4+0.29)} ps={2*int((nsink+2)/2)*(4+0.29)} $ nsink times ib
-xmrep vrep vrep vddin vddin sky130_fd_pr__pfet_01v8_lvt w={wrep} l={lrep} nf={nrep}
+xmrep repd vrep vddin vddin sky130_fd_pr__pfet_01v8_lvt w={wrep} l={lrep} nf={nrep}
 + ad={int((nrep+1)/2)*wrep/nrep*0.29} as={int((nrep+2)/2)*wrep/nrep*0.29}
-+ pd={2*int((nrep+1)/2)*(wrep/nrep+0.29)} ps={2*int((nrep+2)/2)*(wrep/nrep+0.29)} $ same l and current density as the input device
++ pd={2*int((nrep+1)/2)*(wrep/nrep+0.29)} ps={2*int((nrep+2)/2)*(wrep/nrep+0.29)} $ finger, l and current density of the input device
+
+* replica drain held at the input device's
+* repd sits 0.3 v below vddin, where the input cascode holds the input device's drain, because the
+* replica's vsg moves with its vsd. a follower closes the diode from the cascode's drain, since at
+* ff, 70 c the replica's vsg is smaller than that vsd and leaves a cascoded diode no room
+xmcas sense cgate repd vddin sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ long and weakly inverted, so its vsg hardly moves with vsd
+xmcb cgate ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua
+xrcb vddin cref vss sky130_fd_pr__res_high_po w=0.35 l=30 $ 30 kohm at 10 ua, the drop of the input cascode bias
+xmcd cgate cgate cref vddin sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ same density as xmcas
+xmfollow vss sense vrep vrep sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ own well, so sense stays high enough for the sink at ss, 0 c
+xcsense sense vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pf, the loop's dominant pole
+xmpn pdiode ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua
+xmpd pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmpf vrep pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 ua for the follower, saturated down to 0.3 v at ff, 70 c
 
 * divider, units of twice the pzc unit length so k = 12/23 exactly
 * copy of rpz + r1, 23 units

@@ -7,18 +7,18 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74
 xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 40 uA tail for the pair gm, low vdsat for 1.62 V
 
 * input filter
-* the rc with the pair's gate capacitance sets about 55 ns, which averages the channel noise
-xrfilta out fa vss sky130_fd_pr__res_high_po w=1 l=61 $ about 20 kohm
-xrfiltb vbl fb vss sky130_fd_pr__res_high_po w=1 l=61
+* the rc with the pair's gate capacitance sets about 40 ns, which averages the channel noise
+xrfilta out fa vss sky130_fd_pr__res_high_po w=1 l=24 $ about 8 kohm
+xrfiltb vbl fb vss sky130_fd_pr__res_high_po w=1 l=24
 xcfilta fa vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
 xcfiltb fb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * preamplifier
-xpina da fa tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=3.2 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64 $ 480 um2 for a 0.5 mV offset sigma, wide for weak inversion, lvt for headroom
-xpinb db fb tail tail sky130_fd_pr__pfet_01v8_lvt w=150 l=3.2 nf=15 ad=23.2 as=23.2 pd=164.64 ps=164.64
+xpina da fa tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=6.4 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28 $ 1920 um2 with the loads below gives 0.38 mv of offset sigma, wide for weak inversion, lvt for headroom
+xpinb db fb tail tail sky130_fd_pr__pfet_01v8_lvt w=300 l=6.4 nf=30 ad=43.5 as=46.4 pd=308.7 ps=329.28
 * lvt loads biased from the output midpoint, so the output level is their vgs
-xnloada da cm vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=7 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16 $ long for matching, vgs near 0.6 V keeps the pair saturated
-xnloadb db cm vss vss sky130_fd_pr__nfet_01v8_lvt w=28 l=7 nf=2 ad=4.06 as=8.12 pd=28.58 ps=57.16
+xnloada da cm vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=14 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74 $ long for matching, vgs near 0.6 V keeps the pair saturated
+xnloadb db cm vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=14 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 xrloada da cm vss sky130_fd_pr__res_high_po w=1 l=615 $ about 200 kohm, the differential load
 xrloadb db cm vss sky130_fd_pr__res_high_po w=1 l=615
 xcloada da vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ second pole near 55 ns, also absorbs the latch kickback

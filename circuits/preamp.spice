@@ -145,7 +145,8 @@ xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50 $ rf/40 with the 160 unit-equivalents of cf_phys
 xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-* physics compensation, bottom plate switched to vss; a weak pull-up holds the plate at vdd in calibration
+* physics compensation, bottom plate switched to vdd; a weak pull-up holds the plate at vdd in calibration
+* the plate stays at vdd in both modes, so a mode change moves no charge through the 62 pf
 xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 12 units of 5.15 pf, switched in physics mode
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -158,9 +159,10 @@ xcc8 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc9 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc10 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc11 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xswc ccb pm vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ about 10 ohm, keeps the cc zero above 500 mhz
+xdcp pmc pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
+xdcn pmc pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswc ccb pmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
 xpuc ccb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so cc leaves pre alone above 10 khz
-cw_ccb ccb vss 150f $ wire load, met3 bottom plate of cc
 
 * calibration clamp
 xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 70 kohm at 2.5 ua lifts the clamp gate 0.17 v above pre
@@ -168,9 +170,5 @@ xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=1 nf=3 ad=5.156 as=5.156 p
 xcls cls pm fb vddin sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
 xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt clamp, l=1 keeps its leakage at rest under 0.1 na at ff, 70 c
 
-cw_in in vss 100f $ wire load
-xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=19 l=19 $ 0.75 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
-cw_pre pre vss 50f $ wire load
-cw_fold fold vss 50f $ wire load
-cw_ind ind vss 50f $ wire load
+xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
 .ends

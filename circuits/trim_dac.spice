@@ -1,10 +1,10 @@
 .subckt trim_dac vdd vss code4 code3 code2 code1 code0 half settle sum ib
-.param ratio=40
+.param ratio=46
 
 * bias chain
-* ratio sets the lsb, 10 uA / ratio is 32 lsb
-xnref ib ib vss vss sky130_fd_pr__nfet_01v8 w={ratio} l=4 nf={ratio} ad={floor((ratio+1)/2)*0.29} as={floor((ratio+2)/2)*0.29} pd={2*floor((ratio+1)/2)*1.29} ps={2*floor((ratio+2)/2)*1.29} $ 1 um fingers, same as the copy below
-xncopy pdrain ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ one finger of the reference
+* ratio sets the lsb, 10 uA / ratio is 32 lsb; 46 gives 6.8 na, 4 mv at the output
+xnref ib ib vss vss sky130_fd_pr__nfet_01v8 w={2*ratio} l=16 nf={ratio} ad={floor((ratio+1)/2)*0.58} as={floor((ratio+2)/2)*0.58} pd={2*floor((ratio+1)/2)*2.29} ps={2*floor((ratio+2)/2)*2.29} $ 2 um fingers, same as the copy below
+xncopy pdrain ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one finger of the reference, 32 um2 and long, since every code scales with its mismatch and its drain voltage
 xpdiode pdrain pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=20 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 2 lsb a finger, 2 um fingers keep one model bin
 xpfeed ndrain pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=20 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ 8 lsb into the unit diode
 * unit diode, 8 copies of the unit cell
@@ -18,13 +18,13 @@ xndiode6 ndrain nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0
 xndiode7 ndrain nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * diode followers
-* the two diodes close their loops through lvt followers biased at 5 ua, because the
+* the two diodes close their loops through lvt followers biased at 4.3 ua, because the
 * 8 pf of unit gates would otherwise slew at the lsb current and take over 50 us to settle after power-up
 xnfollowp vdd pdrain pbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsinkp pbias ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38 $ half the reference
-xcpdrain pdrain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf sets the loop crossover near 1 mhz, below the follower pole
+xnsinkp pbias ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38 $ 20 fingers of the reference, 4.3 ua
+xcpdrain pdrain vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf swamps the 0.8 pf through which xpdiode's gate reaches pdrain and bypasses the loop
 xnfollown vdd ndrain nbias vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnsinkn nbias ib vss vss sky130_fd_pr__nfet_01v8 w=20 l=4 nf=20 ad=2.9 as=3.19 pd=25.8 ps=28.38
+xnsinkn nbias ib vss vss sky130_fd_pr__nfet_01v8 w=40 l=16 nf=20 ad=5.8 as=6.38 pd=45.8 ps=50.38
 xcndrain ndrain vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pf keeps the 8 lsb loop stable at ff, 70 c with the gate filter released
 
 * gate filters, 2 mohm into the unit gates; the follower and reference noise would otherwise
@@ -39,7 +39,7 @@ xrpf6 pf6 pf7 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrpf7 pf7 pf8 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrpf8 pf8 pf9 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrpf9 pf9 pbiasf vss sky130_fd_pr__res_high_po w=0.35 l=200
-xcpf pbiasf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf beside the unit gates
+xcpf pbiasf vdd sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf to vdd, so the pmos gates follow supply steps
 xspf pbias settle pbiasf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrnf0 nbias nf1 vss sky130_fd_pr__res_high_po w=0.35 l=200
 xrnf1 nf1 nf2 vss sky130_fd_pr__res_high_po w=0.35 l=200
@@ -55,7 +55,10 @@ xcnf nbiasf vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pf beside the unit gate
 xsnf nbias settle nbiasf vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * mid-code source, 16 lsb into sum
-xpmid sum pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=20 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8 fingers
+xpmid sum pbiasf mids vdd sky130_fd_pr__pfet_01v8 w=16 l=20 nf=8 ad=2.32 as=2.9 pd=18.32 ps=22.9 $ 8 fingers
+* the unit sinks sit 0.3 to 0.7 v lower than their diodes and carry about 4 % less, so 17 kohm of
+* degeneration takes as much from the mid-code source
+xrmid vdd mids vss sky130_fd_pr__res_high_po w=0.35 l=17
 
 * unit sinks, one lsb each, 20 um2 for matching
 xnu4_0 tail4 nbiasf vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -92,10 +95,10 @@ xnu0_0 tail0 nbiasf vss vss sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.2
 
 * half-lsb source
 * 4 in series, width trimmed to half an lsb
-xphalf0 stackh1 pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xphalf1 stackh2 pbiasf stackh1 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xphalf2 stackh3 pbiasf stackh2 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xphalf3 tailh pbiasf stackh3 vdd sky130_fd_pr__pfet_01v8 w=0.7 l=20 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xphalf0 stackh1 pbiasf vdd vdd sky130_fd_pr__pfet_01v8 w=0.88 l=20 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xphalf1 stackh2 pbiasf stackh1 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=20 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xphalf2 stackh3 pbiasf stackh2 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=20 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
+xphalf3 tailh pbiasf stackh3 vdd sky130_fd_pr__pfet_01v8 w=0.88 l=20 nf=1 ad=0.2552 as=0.2552 pd=2.34 ps=2.34
 
 * steering switches, l=1 keeps the off leakage far below the lsb at ff_hot
 xnon4 tail4 on4 sum vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -5,12 +5,13 @@ module trim_sar (
     output logic [4:0] code,
     output logic       half,
     output logic       done,
-    output logic       settle
+    output logic       settle,
+    output logic       latch_clk
 );
 
     // one-hot pointer to the bit under test, zero before the first edge and after the last decision
     logic [4:0] trial;
-    logic       wait_cycle;
+    logic [1:0] idle;
 
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -19,17 +20,19 @@ module trim_sar (
             half   <= 1'b0;
             done   <= 1'b0;
             trial  <= 5'b00000;
-            wait_cycle <= 1'b0;
+            idle   <= 2'd0;
         end else if (settle) begin
-            // the feedback switches inject charge when settle falls; one idle cycle lets
-            // the output recover before the first decision
-            settle     <= 1'b0;
-            wait_cycle <= 1'b1;
-        end else if (wait_cycle) begin
-            wait_cycle <= 1'b0;
-            half       <= 1'b1;
-            code       <= 5'b10000;
-            trial      <= 5'b10000;
+            // the feedback switches inject charge when settle falls, and the output takes about
+            // 2 us to come back within 0.2 mV, so two idle cycles pass before the first decision
+            settle <= 1'b0;
+            idle   <= 2'd2;
+        end else if (idle != 2'd0) begin
+            idle <= idle - 2'd1;
+            if (idle == 2'd1) begin
+                half  <= 1'b1;
+                code  <= 5'b10000;
+                trial <= 5'b10000;
+            end
         end else if (trial != 5'b00000) begin
             code  <= (dec ? code : (code & ~trial)) | (trial >> 1);
             trial <= trial >> 1;
@@ -39,5 +42,9 @@ module trim_sar (
             end
         end
     end
+
+    // the comparator's latch clock stops with the search to keep its kickback off the output while
+    // the channel takes data. done changes only on the falling edge, so the gate cannot glitch
+    assign latch_clk = clk & ~done;
 
 endmodule

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Channel bench: the power-up transient with the trim search co-simulated, then .noise at the
-trimmed code in a second deck, so that the co-simulator is never asked to serve a .noise.
+"""Channel bench: the power-up transient with the trim search co-simulated, then the settled
+baseline and .noise at the trimmed code in a second deck, so that the co-simulator is never asked
+to serve an operating point or a .noise.
 
 Runs from the project root under signoff, which sets SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR. Prints every figure of both decks and the two that combine them.
+SIGNOFF_DIR. Prints every figure of both decks, the clock step at the output and the two figures
+that combine the decks.
 """
 import math
 import os
@@ -12,14 +14,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parents[1]
 TRANSIENT = ROOT / "benches" / "channel.sp"
 NOISE = ROOT / "benches" / "channel_noise.sp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
-TRANSIENT_FIGURES = ("final_code", "in_drift_before_release_mv", "untrimmed_error_mv", "trim_error_mv",
-                     "trim_time_us", "power_mw", "mip_peak_mv")
-NOISE_FIGURES = ("noise_code", "output_noise_mv", "decision_noise_mv")
+CLOCK_WAVE = "channel_clock.txt"
+TRANSIENT_FIGURES = ("final_code", "in_drift_before_release_mv", "trim_error_at_done_mv", "trim_time_us",
+                     "power_mw", "mip_peak_mv")
+NOISE_FIGURES = ("noise_code", "trim_error_mv", "output_noise_mv", "decision_noise_mv", "reset_code",
+                 "untrimmed_error_mv")
+RESET_CODE = 16
 DECISION_SIGMAS = 2.5
+EDGE_SPAN = 0.3e-6
 
 
 class BenchError(Exception):
@@ -49,6 +57,48 @@ def trim_code(value):
     if abs(value - code) > 1e-6 or not 0 <= code <= 31:
         raise BenchError(f"final code {value} is not a 5-bit code")
     return code
+
+
+def read_clock_wave(path):
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path.name}: {error}")
+    if data.shape[1] != 6 or len(data) < 2:
+        raise BenchError(f"{path.name}: expected 3 time/value pairs, found {data.shape}")
+    if not np.isfinite(data).all():
+        raise BenchError(f"{path.name}: values are not finite")
+    return data[:, 0], data[:, 1], data[:, 3], data[:, 5] > 0.5
+
+
+def clock_step(time, out, clock, window, span=EDGE_SPAN):
+    """Largest excursion of out from its trend within span after a clock edge, in volts.
+
+    The trend is a quadratic fitted over the span before the edge. Only edges whose spans lie
+    inside the window are taken, and at least two must.
+    """
+    if not window.any():
+        raise BenchError("the clock window holds no samples")
+    start, stop = time[window][0], time[window][-1]
+    threshold = 0.5 * (clock.max() + clock.min())
+    high = clock > threshold
+    edges = []
+    for index in np.flatnonzero(high[1:] != high[:-1]):
+        fraction = (threshold - clock[index]) / (clock[index + 1] - clock[index])
+        edges.append(time[index] + fraction * (time[index + 1] - time[index]))
+    edges = [edge for edge in edges if edge - span >= start and edge + span <= stop]
+    if len(edges) < 2:
+        raise BenchError(f"{len(edges)} clock edges in the window, at least 2 needed")
+    worst = 0.0
+    for edge in edges:
+        before = (time >= edge - span) & (time < edge)
+        after = (time >= edge) & (time <= edge + span)
+        if before.sum() < 5 or not after.any():
+            raise BenchError(f"too few samples around the clock edge at {edge * 1e6:.3f} us")
+        trend = np.polyfit((time[before] - edge) / span, out[before], 2)
+        residue = out[after] - np.polyval(trend, (time[after] - edge) / span)
+        worst = max(worst, float(np.abs(residue).max()))
+    return worst
 
 
 def deck(template, header, netlist, extra=""):
@@ -87,7 +137,7 @@ def combine(transient, noise):
         raise BenchError("output noise is not positive")
     return {
         "mip_snr": transient["mip_peak_mv"] / noise["output_noise_mv"],
-        "trim_budget_mv": transient["trim_error_mv"] + DECISION_SIGMAS * noise["decision_noise_mv"],
+        "trim_budget_mv": noise["trim_error_mv"] + DECISION_SIGMAS * noise["decision_noise_mv"],
     }
 
 
@@ -102,15 +152,18 @@ def main():
     try:
         transient = figures(simulate("channel", deck(TRANSIENT, header, netlist), folder), TRANSIENT_FIGURES)
         code = trim_code(transient["final_code"])
+        step = {"clock_step_uv": clock_step(*read_clock_wave(folder / CLOCK_WAVE)) * 1e6}
         noise = figures(simulate("channel_noise", deck(NOISE, header, netlist, f".param code={code}"), folder),
                         NOISE_FIGURES)
         if trim_code(noise["noise_code"]) != code:
             raise BenchError(f"noise deck held code {noise['noise_code']:g}, not {code}")
+        if trim_code(noise["reset_code"]) != RESET_CODE:
+            raise BenchError(f"noise deck held code {noise['reset_code']:g} for the untrimmed baseline, not {RESET_CODE}")
         combined = combine(transient, noise)
     except (BenchError, OSError) as error:
         print(f"channel_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in {**transient, **noise, **combined}.items():
+    for name, value in {**transient, **step, **noise, **combined}.items():
         print(f"{name} = {value:.6g}")
     return 0
 

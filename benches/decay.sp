@@ -1,0 +1,64 @@
+Saprel decay: preamplifier decay after a calibration pulse, beside Rpz Cpz of the pole-zero network
+.include lib/sensor.spice
+.include lib/fixture.spice
+.include ../circuits/saprel.spice
+.param cdet=10p phys=0 q=20f tpulse=200n vbl=0.4
+.option num_threads=1 reltol=1e-5
+.save v(xdut.pre) i(vzero)
+
+* a second pole-zero network, driven at pre with its zero node and sum held at ground, so that
+* the current in vzero is the transfer admittance 1/Rpz + s Cpz
+xpz_alone drive pz_sum 0 pzc
+vdrive drive 0 dc 0 ac 1
+vsum pz_sum 0 0
+vzero xpz_alone.zero 0 0
+
+.control
+* rpz cpz at 10 khz; at 318 khz it differs by 0.01 %
+ac lin 1 10k 10k
+let admittance = i(vzero)
+let rpz_kohm = 1e-3 / real(admittance)
+let cpz_pf = 1e12 * imag(admittance) / (2 * pi * 10e3)
+let rpz_cpz_ns = rpz_kohm * cpz_pf
+echo "rpz_kohm = $&rpz_kohm"
+echo "cpz_pf = $&cpz_pf"
+echo "rpz_cpz_ns = $&rpz_cpz_ns"
+set reference = "$&rpz_cpz_ns"
+
+* decay of pre, a straight line fitted to its logarithm from 150 ns to 1.65 us after the pulse
+* (samples 700 to 3700 of the 0.5 ns grid); 20 fC keeps pre within 40 mV, far from the clamp,
+* and a fit off by more than 1 % rms voids the figure
+set worst = 0
+set bad_fit = 0
+foreach c 10p 100p
+  alterparam cdet = $c
+  reset
+  tran 0.5n 1.9u 0 1n
+  meas tran base find v(xdut.pre) at=190n
+  set baseline = "$&base"
+  linearize v(xdut.pre)
+  let t = time[700,3700]
+  let y = ln($baseline - v(xdut.pre)[700,3700])
+  let tm = mean(t)
+  let ym = mean(y)
+  let slope = mean((t - tm) * (y - ym)) / mean((t - tm) * (t - tm))
+  let decay = -1e9 / slope
+  let fit = ym + slope * (t - tm)
+  let residual = 100 * sqrt(mean((y - fit) * (y - fit)))
+  let mismatch = 100 * (decay - $reference) / $reference
+  echo "decay_{$c}_ns = $&decay"
+  echo "fit_residual_{$c}_pct = $&residual"
+  echo "pz_mismatch_{$c}_pct = $&mismatch"
+  if residual > 1
+    set bad_fit = 1
+  end
+  if abs(mismatch) > $worst
+    let worst_abs = abs(mismatch)
+    set worst = "$&worst_abs"
+  end
+end
+if $bad_fit = 0
+  echo "pz_mismatch_pct = $worst"
+end
+.endc
+.end
