@@ -136,6 +136,68 @@ Mode switch corrupting the first decision
    inject charge and the output needs about a microsecond to recover. Fix: trim_sar waits one
    clock after settle falls before it tries the MSB (trim time 6.5 us).
 
+Replica drain voltage
+   Symptom: untrimmed error +7.4, +11.0, +3.3 mV at tt, ss_cold, ff_hot with no mismatch. Cause:
+   as a diode the replica ran 0.2 to 0.3 V above the input device's source-drain voltage, and its
+   Vsg moves by about 60 mV/V with it. Fix: a cascode holds the replica's drain 0.3 V below vddin,
+   and a PMOS follower closes the diode from the cascode's drain.
+
+Mid-code source against the sinks
+   Symptom: 0.68 LSB of net current at the reset code. Cause: the unit sinks sit 0.3 to 0.7 V
+   below their diodes and carry 4 % less. Fix: 17 kOhm of degeneration on the mid-code source.
+
+DAC step scale
+   Symptom: 5.3 % sigma of the step over seeds, and a step that followed vdd. Cause: a single
+   1 by 4 um copy finger set every code. Fix: two 16 um fingers.
+
+DAC pbias loop
+   Symptom: 21 to 43 deg of phase margin. Cause: xpdiode's drain-gate transcapacitance puts a
+   right-half-plane zero near the crossover. Fix: 5 pF at pdrain.
+
+First decision after settle
+   Symptom: seeds with about +1 mV untrimmed ended one code off. Cause: out was still about 1 mV
+   high at the first decision. Fix: a second idle clock after settle falls.
+
+Trim read before out settles
+   Symptom: 1.60 mV at done against 0.81 mV settled. Cause: the bias filters move out for about
+   300 us. Fix: the trim is judged at the operating point of the final code.
+
+Comparator common-mode loop
+   Symptom: 30 to 37 deg of phase margin (local_loops_pm). Cause: the load capacitors at da and
+   db put a pole near the crossover of the loop that biases the loads from the output midpoint.
+   Tried in the loop bench only: their bottom plates moved from vss to cm gave 62 to 67 deg. Not
+   applied; the row is open.
+
+Boost loops below 45 deg on the extraction
+   Symptom: load boost 32.9 deg and fold boost 39.8 deg at ss_cold, 10 pF, physics mode. Cause:
+   crossovers of 45 to 95 MHz close to the poles of the boosts' folded nodes. Tried in the loop
+   bench only: 2 pF at pc and 1 pF at cg gave 59 to 68 deg with the main loop unchanged. Not
+   applied, since noise and recovery were not run with it.
+
+Input cascode gate bypass at ss_cold
+   Symptom: in moved 18.9 mV over the 5 us before settle fell. Cause: the PMOS-only bypass of the
+   input-cascode gate filter hardly conducts with the gate near 0.36 V at ss, 0 C. Fix: a
+   transmission gate (0.65 mV).
+
+Decay longer than Rpz Cpz
+   Symptom: the fitted decay of pre is 5.9 % longer than Rpz Cpz on the schematic and 13 to 16 %
+   on the extraction. Cause: the clamp adds about 30 fF across Cf, and the layout adds about 40 fF
+   between fb and pre and fpa. Not fixed; it bears on recovery_cal.
+
+Layout
+------
+
+Feedback coupling in the drawn preamplifier
+   Symptom: calibration gain 26 % below the schematic's. Cause: 158 fF between fb and fpa, most of
+   it the in-side switch's interleaved source and drain strips, which adds to Cf because fpa
+   follows pre through 25 kOhm. Fix: shields over the switch's gates, a vss guard ring round Cf's
+   units and fb's track kept away from fpa and pre: 8.7 fF to fpa and 29.6 fF to pre remain.
+
+Extracted netlist too slow
+   Symptom: the noise bench took 5 minutes instead of 10 s. Cause: Magic writes each finger as
+   a device of its own (about 2,500 instead of 141). Fix: scripts/merge_fingers.py merges fingers
+   with the same nets, model and size into one device with nf, keeping every wiring capacitor.
+
 Benches
 -------
 

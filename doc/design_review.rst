@@ -2,10 +2,13 @@ Design review
 =============
 
 The plan was reviewed against the specification before the circuits were built, and a second
-review added the trim-noise case (N1). Each row gives the failing case found in the plan, its
-severity, what the design does about it, and the bench or run that shows the result. Figures are
-from the schematic, in the whole ``signoff run`` of ``signoff/saprel.toml`` unless a development
-run is named.
+review added the trim-noise case (N1). Cases C1 to C8 come from a review of the first cut, and
+A1 to A4 from a review, by reading and short runs, of the change that gave the input devices a
+supply port of their own and a cascode. Each row gives the failing case found in the plan, its
+severity, what the design does about it, and the bench or run that shows the result. Figures of R and N rows
+are from the schematic of the first cut; figures of C and A rows are from the whole ``signoff run``
+of ``signoff/saprel.toml`` with the extracted preamplifier and the other blocks as schematics,
+unless a development run is named.
 
 .. list-table::
    :header-rows: 1
@@ -90,3 +93,91 @@ run is named.
        the trim error.
      - project row trim_with_noise, 20 seeds at tt: worst 4.96 mV against 5 mV (decision noise
        about 0.77 mV rms, an upper bound since the preamplifier stage's second pole is left out).
+   * - C1
+     - At ff_hot the input devices carried 17 % of the output noise power, the two boost
+       amplifiers 37 %, the folding sinks 22 %; enc was 0.499 fC and mip_snr 7.39.
+     - fails function, no margin on enc
+     - Input cascode, so the folding-node boost no longer sees the input devices' conductance;
+       load source 0.16 V from vdd; output buffer Miller capacitor 1 pF, which takes the shaper's
+       wideband noise out.
+     - noise bench prints each group's share at every corner. ff_hot: input 25 %, sinks 22 %; enc
+       0.389, 0.354, 0.450 fC and mip_snr 10.3, 11.3, 8.90 (tt, ss_cold, ff_hot). The aim of 40 %
+       for the input device at tt is not reached (24 %); the sinks, pole-zero and shaper
+       resistors and the DAC carry the rest.
+   * - C2
+     - The input devices' sources sat at vdd, so a 1 mV step on vdd gave 100 fC at the input.
+     - fails in a system with any supply noise
+     - Port vddin for the input devices, their cascode bias, the in-side switch's well and gate
+       drive and the baseline replica; the DAC's PMOS gate filter to vdd.
+     - supply bench, project row supply_vdd_step: 0.093, 0.088, 0.107 fC for 1 mV behind 0.5 Ohm
+       and 2 nH. vddin itself gives 100 fC per mV, and a density of 1.37, 1.32, 1.51 nV per root Hz
+       on it equals the channel's own noise. A vss step gives 2.2 fC per mV, printed only.
+   * - C3
+     - The comparator kept clocking after done and kicked out at every clock edge.
+     - spurious output on every sample
+     - trim_sar gates the latch clock with done (latch_clk).
+     - project row clock_feedthrough: 1.33, 5.21, 0.17 uV.
+   * - C4
+     - The boost, bias and comparator loops inside the blocks had no stability figure.
+     - fails local_loops_pm
+     - DAC diode loop: 5 pF at pdrain. Comparator common-mode loop and both boost loops: not
+       fixed; bench trials in the design notes.
+     - loop bench, seven loops each opened at one gate: local_loops_pm 32.0, 29.9, 36.8 deg,
+       missed and pending (comparator); extracted load boost 32.9 deg and fold boost 39.8 deg at
+       ss_cold, 10 pF, physics mode. DAC 71 to 82 deg, shaper mirror 77 deg, sink replica 53 to
+       62 deg.
+   * - C5
+     - DAC step 4.75 mV, half cell off 0.5 LSB, DNL never run, trim read before out settled,
+       trim_with_noise 4.96 mV.
+     - no margin on trim_error
+     - Ratio 46 with larger reference fingers, half cell at 0.88 um, trim read at the operating
+       point of the final code, two idle clocks after settle falls, comparator pair at four times
+       the area.
+     - dac bench: step 4.07, 4.10, 3.93 mV, 3.84 to 4.30 mV over 20 seeds; DNL at most 0.17 LSB;
+       half cell 0.50, 0.49, 0.52 LSB. trim_with_noise 4.02 mV worst over 20 seeds, so 0.98 mV of
+       margin, just short of the 1 mV aimed at.
+   * - C6
+     - Promised figures not printed: open-loop gain, cascode margin at 10 pC (R1), decay beside
+       Rpz Cpz (R3), start-up at 10 pF with no leakage (R2).
+     - unshown budgets
+     - Printed.
+     - loop bench preamp_open_loop_db; linearity bench cascode_margin_mv 405, 146, 667 mV; decay
+       bench 13 to 16 % longer than Rpz Cpz (stretch row pz_decay_match, missed); startup bench
+       0, 0.65, 0 mV.
+   * - C7
+     - A change of phys while running gives a rail-to-rail false pulse, and Cc's bottom plate
+       recharged through a weak pull-up only.
+     - fails recovery after a mode change
+     - Cc's plate is now switched to vdd and held at vdd in calibration, so it no longer moves.
+       The in-side switch still dumps its channel charge, and the defined sequence through
+       trim_sar is not built.
+     - not covered yet; open in the pending list (mode_change).
+   * - C8
+     - The baseline reference left -19 to -32 mV at the reset code before mismatch.
+     - half the trim range spent
+     - Replica drain held 0.3 V below vddin by a cascode, closed by a follower; 17 kOhm on the
+       DAC's mid-code source; untrimmed figure taken after settle falls.
+     - channel bench untrimmed_error_mv +3.2, +4.5, +0.4 mV with no mismatch, the leakage term
+       of about 5 mV included; spread 8.5 mV sigma over 20 seeds.
+   * - A1
+     - At ss_cold the PMOS-only bypass of the new input-cascode gate filter was off, and in
+       drifted 18.6 mV before reset was released.
+     - fails input_settled
+     - Transmission-gate bypass.
+     - startup bench and input_settled: 0.65 mV at ss_cold.
+   * - A2
+     - With vddin 10 us late or early against vdd, in still drifts by hundreds of mV at 30 us.
+     - fails the power-up sequence
+     - None in the circuit; both supplies must be up before rst_n rises, which the README states.
+     - not covered by a bench.
+   * - A3
+     - Calibration open-loop gain 82 dB at ss_cold, below the plan's 85 dB.
+     - detunes the pole-zero cancellation
+     - Not traced.
+     - loop bench preamp_open_loop_db; recovery_cal stays open.
+   * - A4
+     - Calibration crossover at 100 pF near 11 to 13 MHz, below the plan's 16 MHz, once pre has
+       1.3 pF for the 10 pF phase margin.
+     - slower peak (peaking stretch row, model_cal)
+     - None; recorded.
+     - loop bench preamp_crossover_mhz.

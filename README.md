@@ -23,40 +23,56 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 |---|---|
 | `make channel` | builds the trim logic, runs the whole channel at the typical corner and prints its figures, and writes `doc/channel_tt.png` (output pulse and trim) |
 | `make test` | installs the Python packages of `requirements.txt` and runs the tests of the project's measurement scripts |
+| `make build` | builds the trim logic, draws the preamplifier (`layout/preamp.py`, into `build/gds/`), extracts it and merges its fingers into `build/extracted/preamp_merged.spice` |
+| `make crossings` | runs the range crossings and writes `doc/crossings.rst` |
 
 `make signoff` runs every check of `signoff/saprel.toml`, which is what `.ci/run` does on each configuration in `signoff/` after `make build` and `make test`.
 
 ## Results
 
-Every figure below is from one whole run of `signoff run signoff/saprel.toml` on the schematic netlists (no block is drawn yet), at the three locked corners; the run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model or an extracted layout, since neither exists yet.
+Every figure below is from one whole run of `signoff run signoff/saprel.toml` on a clean clone, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model, which is not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.440 | 0.404 | 0.499 | met |
-| calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 1.001 | 0.985 | 1.015 | met |
-| peaking time at 10 pF and 100 pF (ns), against 70 ns within 10 % | stretch | 71.7, 83.1 | 87.3, 95.9 | 58.9, 77.9 | missed |
-| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.29 | 0.26 | 0.37 | met |
-| recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.07, 1.75 | 6.8, 33.7 | 9.2, 8.0 | missed, pending |
-| recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.23, 0.39 | 0.21, 0.34 | 0.08, 0.23 | met |
-| trim error, worst of 20 seeds (mV) | at most 5 | 2.98 | | | met |
-| untrimmed spread over 20 seeds (mV, sigma) | printed | 6.99 | | | stretch |
-| trim error plus 2.5 sigma of decision noise, worst of 20 seeds (mV) | at most 5 | 4.96 | | | met |
-| trim time (us) | at most 8 | 6.50 | 6.50 | 6.50 | met |
-| preamplifier phase margin, worst of 4 cases (deg) | at least 60 | 70.6 | 63.9 | 79.2 | met |
-| shaper phase margin (deg) | at least 60 | 78.9 | 86.2 | 72.5 | met |
-| power at 1.8 V (mW) | at most 10 | 8.63 | | | met |
-| MIP signal to noise, 4 fC at 100 pF | at least 8 | 8.84 | 9.86 | 7.39 | met at tt, missed at ff_hot, pending |
-| in node change before reset release (mV) | at most 1 | 0 | 0.63 | 0 | met |
+| ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.389 | 0.354 | 0.450 | met |
+| calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 0.954 | 0.976 | 0.905 | met |
+| peaking time error against 70 ns (%) | stretch, at most 10 | 56.4 | 75.6 | 46.1 | missed |
+| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.21 | 0.28 | 0.26 | met |
+| recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.31, 0.94 | 22.4, 34.2 | 23.6, 15.0 | missed, pending |
+| recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.22, 0.03 | 0.05, 0.09 | 0.43, 0.25 | met |
+| trim error, worst of 20 seeds (mV) | at most 5 | 2.54 | | | met |
+| untrimmed spread over 20 seeds (mV, sigma) | printed | 8.49 | | | stretch |
+| trim error plus 2.5 sigma of decision noise, worst of 20 seeds (mV) | at most 5 | 4.02 | | | met |
+| trim time (us) | at most 8 | 7.50 | 7.50 | 7.50 | met |
+| preamplifier phase margin, worst of 4 cases (deg) | at least 60 | 72.2 to 102.8 over all | | | met |
+| shaper phase margin (deg) | at least 60 | 113.3 | 117.1 | 109.6 | met |
+| local loops, worst phase margin (deg) | at least 45 | 32.0 | 29.9 | 36.8 | missed, pending |
+| power at 1.8 V (mW) | at most 10 | 8.68 | | | met |
+| MIP signal to noise, 4 fC at 100 pF | at least 8 | 10.3 | 11.3 | 8.90 | met |
+| in node change before reset release (mV) | at most 1 | 0 | 0.64 | 0 | met |
+| 1 mV step on vdd, as input charge (fC) | at most 0.4 | 0.093 | 0.088 | 0.107 | met |
+| DAC step (mV) | 3.6 to 4.4 | 4.07 | 4.10 | 3.93 | met |
+| DAC DNL, worst of 20 seeds (LSB) | at most 0.5 | 0.17 | | | met |
+| comparator clock step at out after done (uV) | at most 10 | 1.33 | 5.21 | 0.17 | met |
+| physics residual over 20 seeds, 10 and 100 pF (%) | at most 1 | 0.33 worst | | | met |
 
-The trim error, spread and power rows are held at tt alone, and the trim rows over twenty mismatch seeds there, as the locked rows ask.
+The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask. The kit's mismatch models cover the MOS devices, res_high_po (body and head) and cap_mim_m3_1. The drawn preamplifier passes DRC in both of the kit's decks and matches its schematic in LVS (`signoff run signoff/preamp.toml`); its own phase-margin row is met on the extraction. The cell is 384.1 by 405.1 um (155,600 um2) and is shown in `doc/preamp_layout.png`.
 
-The model, logic, flow and layout rows are not built yet and stand in `signoff/pending` with the open rows above.
+## Supplies
+
+The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as less than 0.11 fC at every corner, while a 1 mV step on vddin is 100 fC (the supply bench). A white noise density on vddin of 1.37, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
+
+No block is self-biased, so no start-up row applies; the channel bench's power-up and the startup bench (10 pF with no leakage and 100 pF with 10 nA) are the start-up evidence.
+
+`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`; it has not been run on this version, and stands in the pending list.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | `circuits/` | one SPICE subcircuit a block, and the top `saprel.spice` |
+| `layout/` | the preamplifier's klayout.db script, its render script and the extraction configuration |
+| `crossings/` | the configuration of the range crossings |
 | `rtl/` | `trim_sar.sv` and the co-simulation top `trim_sar_cosim.sv` |
 | `benches/` | ngspice testbenches named in `signoff/saprel.toml`, and the sensor model and fixture in `benches/lib/` |
 | `scripts/` | the linearity fit, the channel bench and the channel plot |
