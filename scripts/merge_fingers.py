@@ -22,17 +22,21 @@ class MergeError(Exception):
     pass
 
 
+def number(text, line):
+    match = NUMBER.match(text)
+    if not match:
+        raise MergeError(f"not a number: {text!r} in {line!r}")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
+
+
 def parameters(fields, line):
     values = {}
     for field in fields:
         key, sep, text = field.partition("=")
         if not sep:
             raise MergeError(f"not a parameter: {field!r} in {line!r}")
-        match = NUMBER.match(text)
-        if not match:
-            raise MergeError(f"not a number: {field!r} in {line!r}")
-        suffix = match.group(2).lower() if match.group(2) else None
-        values[key.lower()] = float(match.group(1)) * SCALE[suffix]
+        values[key.lower()] = number(text, line)
     missing = [key for key in SIZES if key not in values]
     if missing:
         raise MergeError(f"missing {', '.join(missing)} in {line!r}")
@@ -49,7 +53,7 @@ def schematic_names(lines):
             for field in fields[6:]:
                 key, _, text = field.partition("=")
                 if key.lower() == "l":
-                    length = parameters([f"l={text}", "ad=0", "pd=0", "as=0", "ps=0", "w=0"], line)["l"]
+                    length = number(text, line)
             if length is None:
                 raise MergeError(f"no length in {line!r}")
             names.setdefault((model, round(length, 4), gate, bulk, tuple(sorted((drain, source)))), []).append(fields[0])
