@@ -30,7 +30,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Results
 
-Every figure below is from one whole run of `signoff run signoff/saprel.toml` on a clean clone, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model, which is not built yet.
+Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit f087a14 (the same figures as the clean-clone run of 19a1a94), at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model, which is not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
