@@ -13,8 +13,8 @@ rsupplyin supplyin vddin 0.1
 iiref vdd iref dc 10u pwl(0 0 2u 10u)
 vvbl vbl_source 0 {vbl}
 rvbl vbl_source vbl 1k
-vphys phys_source 0 {phys*vdd}
-rphys phys_source phys 1k
+vrequest request_source 0 {phys*vdd}
+rrequest request_source phys_request 1k
 
 * 1 mhz clock rising on whole microseconds, reset released at 30 us; the comparator takes trim_sar's
 * latch clock, which stops at done
@@ -26,10 +26,10 @@ rreset reset_source rst_n 1k
 * trim search in icarus; one threshold on each input bridge so that no edge is seen twice
 .model to_sar adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model from_sar dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/trim_sar.vvp"]
-abridge_in [clk rst_n dec] [dclk dreset ddec] to_sar
-asar [dclk dreset ddec] [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf ddone dsettle dlatch] sar
-abridge_out [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf ddone dsettle dlatch] [bcode4 bcode3 bcode2 bcode1 bcode0 bhalf bdone bsettle blatch] from_sar
+.model sar d_cosim simulation="ivlng" sim_args=["trim_sar.vvp"]
+abridge_in [clk rst_n dec phys_request] [dclk dreset ddec drequest] to_sar
+asar [dclk dreset ddec drequest] [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf ddone dsettle dlatch dphys] sar
+abridge_out [dcode4 dcode3 dcode2 dcode1 dcode0 dhalf ddone dsettle dlatch dphys] [bcode4 bcode3 bcode2 bcode1 bcode0 bhalf bdone bsettle blatch bphys] from_sar
 
 * 1 kohm stands for the drive of the logic's output cells
 rcode4 bcode4 code4 1k
@@ -42,6 +42,7 @@ rsettle bsettle settle 1k
 rdone bdone done 1k
 cdone done 0 20f
 rlatch blatch latch_clk 1k
+rphys bphys phys 1k
 
 * strip, MIP and sampling load
 xsensor in 0 sensor cdet={cdet}

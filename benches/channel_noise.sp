@@ -1,4 +1,4 @@
-Saprel channel noise and settled baseline: calibration mode at 100 pF with the code held by static drivers
+Saprel channel noise and settled baseline at 100 pF, with the mode and code held by static drivers
 .include lib/sensor.spice
 .include ../circuits/saprel.spice
 .param cdet=100p phys=0 vbl=0.4 code=16

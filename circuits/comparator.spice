@@ -7,9 +7,10 @@ xpdiode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=4 ad=1.16 as=1.74
 xptail tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22 $ 40 uA tail for the pair gm, low vdsat for 1.62 V
 
 * input filter
-* the rc with the pair's gate capacitance sets about 40 ns, which averages the channel noise
-xrfilta out fa vss sky130_fd_pr__res_high_po w=1 l=24 $ about 8 kohm
-xrfiltb vbl fb vss sky130_fd_pr__res_high_po w=1 l=24
+* the rc with the pair's gate capacitance sets about 60 ns, which averages the channel noise and settles
+* to 0.03 % of a step in the half clock before the latch
+xrfilta out fa vss sky130_fd_pr__res_high_po w=1 l=36 $ about 12 kohm
+xrfiltb vbl fb vss sky130_fd_pr__res_high_po w=1 l=36
 xcfilta fa vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pf
 xcfiltb fb vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -21,8 +22,8 @@ xnloada da cm vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=14 nf=4 ad=8.12 as=12.1
 xnloadb db cm vss vss sky130_fd_pr__nfet_01v8_lvt w=56 l=14 nf=4 ad=8.12 as=12.18 pd=57.16 ps=85.74
 xrloada da cm vss sky130_fd_pr__res_high_po w=1 l=615 $ about 200 kohm, the differential load
 xrloadb db cm vss sky130_fd_pr__res_high_po w=1 l=615
-xcloada da vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ second pole near 55 ns, also absorbs the latch kickback
-xcloadb db vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcloada da cm sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ second pole near 55 ns, also absorbs the latch kickback; to cm so the common-mode loop does not see it
+xcloadb db cm sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * clock buffer
 xnclk1 clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum inverters

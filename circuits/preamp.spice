@@ -63,7 +63,7 @@ xbc1 cg vcn da1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16
 xbc2 bm vcn da2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbm2 bm bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ boost mirror, lvt for headroom to the cascode gate
 xbm1 cg bm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ output at the folding-node side
-xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ sets the boost crossover below the folding-node pole
+xccg cg vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 $ 1.8 pf sets the boost crossover below the folding-node pole with the extracted wiring
 
 * cascoded load
 xlds0 pl pbf vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=1 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ wide so both load devices stay saturated in 0.5 v at ff, 70 c
@@ -93,6 +93,7 @@ xlc1 pc vcp la1 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=3
 xlc2 lm vcp la2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xlm2 lm lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ load boost mirror
 xlm1 pc lm vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ output at the load-source side
+xcpc pc vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pf sets the load boost crossover below its folded nodes' pole; to vdd, which pl follows
 
 * calibration feedback
 xcf0 pre fb sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf, 4 units of 0.125 pf, same unit as cpz

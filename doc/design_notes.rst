@@ -162,17 +162,36 @@ Trim read before out settles
    Symptom: 1.60 mV at done against 0.81 mV settled. Cause: the bias filters move out for about
    300 us. Fix: the trim is judged at the operating point of the final code.
 
+Trim margin short of 1 mV
+   Symptom: trim_with_noise 4.02 mV, 0.98 mV inside its limit. Cause: 0.59 mV rms of decision
+   noise behind the comparator's 40 ns input filter. Fix: 12 kOhm filter resistors (about 60 ns),
+   which still settle to 0.03 % of a search step before the latch: 0.50 mV rms and 3.80 mV worst
+   over the twenty seeds in a development run of the channel bench.
+
+Output step at done after a mode change
+   Symptom: out moved by 2.5 to 8.3 mV in the 0.5 us after done rose again. Cause: the last
+   decision and the release of the half-LSB cell switch the DAC at the edge where done rises, and
+   out takes 0.3 to 0.4 us to reach the new code's level, after power-up as after a mode change.
+   Fix: none in the circuit. The output is specified valid from 0.5 us after done, and the mode
+   rows are judged from there.
+
+Upper-case path in the co-simulation
+   Symptom: the channel bench failed with "t_done out of interval" in a copy of the project.
+   Cause: ngspice lower-cases the sim_args path of d_cosim, so Icarus could not open the vvp file
+   under a folder with capital letters. Fix: none; the project must sit under a lower-case path.
+
 Comparator common-mode loop
    Symptom: 30 to 37 deg of phase margin (local_loops_pm). Cause: the load capacitors at da and
    db put a pole near the crossover of the loop that biases the loads from the output midpoint.
-   Tried in the loop bench only: their bottom plates moved from vss to cm gave 62 to 67 deg. Not
-   applied; the row is open.
+   Fix: their bottom plates moved from vss to cm, so that the loop no longer sees them (66.6 deg
+   at ss_cold).
 
 Boost loops below 45 deg on the extraction
    Symptom: load boost 32.9 deg and fold boost 39.8 deg at ss_cold, 10 pF, physics mode. Cause:
-   crossovers of 45 to 95 MHz close to the poles of the boosts' folded nodes. Tried in the loop
-   bench only: 2 pF at pc and 1 pF at cg gave 59 to 68 deg with the main loop unchanged. Not
-   applied, since noise and recovery were not run with it.
+   crossovers of 45 to 95 MHz close to the poles of the boosts' folded nodes. Fix: 2 pF from pc
+   to vdd (xcpc) and Ccg from 0.8 to 1.8 pF, drawn in the load capacitor cell. At ss_cold the
+   worst is then 61.4 deg (fold boost) and 65.5 deg (load boost), with enc, recovery_phys and the
+   main loop's margin unchanged in single-corner runs.
 
 Input cascode gate bypass at ss_cold
    Symptom: in moved 18.9 mV over the 5 us before settle fell. Cause: the PMOS-only bypass of the

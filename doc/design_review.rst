@@ -26,7 +26,8 @@ unless a development run is named.
      - No follower; pre is the core node. Low-threshold input device (in at 1.03 V at ss_cold),
        folding node at 0.33 V, Cf_phys 20 pF.
      - linearity bench at ss_cold: 0.26 %. The cascode's Vds less Vdsat at the bottom of the
-       swing is not printed yet, and the crossing with the capacitors low at 1.62 V was not run.
+       swing is printed as cascode_margin_mv (C6); at the crossing with the passives low at ss, 1.62 V,
+       0 C the linearity is 0.62 % (crossings table).
    * - R2
      - In calibration the strip charges through 1 MOhm and takes over 100 us after power-up.
      - fails trim_error, function
@@ -120,22 +121,21 @@ unless a development run is named.
    * - C4
      - The boost, bias and comparator loops inside the blocks had no stability figure.
      - fails local_loops_pm
-     - DAC diode loop: 5 pF at pdrain. Comparator common-mode loop and both boost loops: not
-       fixed; bench trials in the design notes.
-     - loop bench, seven loops each opened at one gate: local_loops_pm 32.0, 29.9, 36.8 deg,
-       missed and pending (comparator); extracted load boost 32.9 deg and fold boost 39.8 deg at
-       ss_cold, 10 pF, physics mode. DAC 71 to 82 deg, shaper mirror 77 deg, sink replica 53 to
-       62 deg.
+     - DAC diode loop: 5 pF at pdrain. Comparator common-mode loop: the load capacitors' bottom
+       plates moved from vss to the loads' gate (cm). Boost loops on the extraction: 2 pF from pc
+       to vdd and Ccg raised to 1.8 pF, drawn in the load capacitor cell.
+     - loop bench, seven loops each opened at one gate, worst of the four modes and strips:
+       local_loops_pm {C4_RESULT}
    * - C5
      - DAC step 4.75 mV, half cell off 0.5 LSB, DNL never run, trim read before out settled,
        trim_with_noise 4.96 mV.
      - no margin on trim_error
      - Ratio 46 with larger reference fingers, half cell at 0.88 um, trim read at the operating
        point of the final code, two idle clocks after settle falls, comparator pair at four times
-       the area.
+       the area, comparator input filter raised from 8 to 12 kOhm (about 60 ns) for less
+       decision noise.
      - dac bench: step 4.07, 4.10, 3.93 mV, 3.84 to 4.30 mV over 20 seeds; DNL at most 0.17 LSB;
-       half cell 0.50, 0.49, 0.52 LSB. trim_with_noise 4.02 mV worst over 20 seeds, so 0.98 mV of
-       margin, just short of the 1 mV aimed at.
+       half cell 0.50, 0.49, 0.52 LSB. {C5_RESULT}
    * - C6
      - Promised figures not printed: open-loop gain, cascode margin at 10 pC (R1), decay beside
        Rpz Cpz (R3), start-up at 10 pF with no leakage (R2).
@@ -148,10 +148,11 @@ unless a development run is named.
      - A change of phys while running gives a rail-to-rail false pulse, and Cc's bottom plate
        recharged through a weak pull-up only.
      - fails recovery after a mode change
-     - Cc's plate is now switched to vdd and held at vdd in calibration, so it no longer moves.
-       The in-side switch still dumps its channel charge, and the defined sequence through
-       trim_sar is not built.
-     - not covered yet; open in the pending list (mode_change).
+     - Cc's plate stays at vdd in both modes. trim_sar takes the mode request through a two-flop
+       synchroniser, raises settle and drops done on a change, applies phys one clock later,
+       holds settle for five clocks and trims again as after reset, so that the feedback
+       switches move only at settle's edges while done is low.
+     - mode bench, 100 pF, 10 nA: {C7_RESULT}
    * - C8
      - The baseline reference left -19 to -32 mV at the reset code before mismatch.
      - half the trim range spent

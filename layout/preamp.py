@@ -348,19 +348,24 @@ def feedback_array(layout, cf_w, cfp_w):
                   "vss": ("met2", tab(cell, "met2", shield.right - 0.1, low, 0.6))}
 
 
-def load_caps(layout, cpre_w, ccg_w):
-    """Ccg under Cpre on one vss bottom plate, each with its own met4 top. Pins: pre, cg, vss."""
+def load_caps(layout, cpre_w, ccg_w, cpc_w):
+    """Ccg under Cpre on one vss bottom plate, each with its own met4 top, and Cpc above them on a
+    vdd bottom plate of its own. Pins: pre, cg, vss, pc, vdd."""
     cell = layout.create_cell("load_caps")
     ccg = capacitor(cell, 0, 0, ccg_w, ccg_w)
     cpre = capacitor(cell, 0, ccg_w + CAPM_SPACE, cpre_w, cpre_w)
+    cpc = capacitor(cell, 0, cpre.top + PLATE_SPACE, cpc_w, cpc_w)
     dbu = layout.dbu
     plate(cell, "met3", db.Region((ccg + cpre).to_itype(dbu)).sized(200))
-    for unit in (ccg, cpre):
+    plate(cell, "met3", db.Region(cpc.to_itype(dbu)).sized(200))
+    for unit in (ccg, cpre, cpc):
         plate(cell, "met4", db.Region(unit.to_itype(dbu)).sized(-200))
     right = max(ccg.right, cpre.right)
     return cell, {"cg": ("met4", tab(cell, "met4", ccg.right - 0.2, ccg.center().y)),
                   "pre": ("met4", tab(cell, "met4", cpre.right - 0.2, cpre.center().y)),
-                  "vss": ("met3", tab(cell, "met3", right + 0.2, ccg.top + CAPM_SPACE / 2, 0.6))}
+                  "vss": ("met3", tab(cell, "met3", right + 0.2, ccg.top + CAPM_SPACE / 2, 0.6)),
+                  "pc": ("met4", tab(cell, "met4", cpc.right - 0.2, cpc.center().y)),
+                  "vdd": ("met3", tab(cell, "met3", cpc.right + 0.7, cpc.bottom + 1.0, 0.6))}
 
 
 @cached
@@ -652,7 +657,7 @@ def preamp(layout):
 
     # feedback, clamp and load capacitors
     add(R, feedback_array(layout, 7.8, 22), pre="pre", fpa="fpa", fb="fb", vss="vss")  # xcf0..3 7.8, xcfp0..19 22
-    group(R, member(load_caps(layout, 25, 20), pre="pre", cg="cg", vss="vss"),  # xcpre 25, xccg 20
+    group(R, member(load_caps(layout, 25, 30, 32), pre="pre", cg="cg", vss="vss", pc="pc", vdd="vdd"),  # xcpre 25, xccg 30, xcpc 32
           member(res_high_po(layout, 0.35, 50, 20), r0="fb", r1="pre", b="vss"),  # xrf0..19
           member(res_high_po(layout, 0.35, 50), r0="fpa", r1="pre", b="vss"),  # xrfp0
           member(res_high_po(layout, 0.35, 50), r0="fpa", r1="pre", b="vss"),  # xrfp1

@@ -10,6 +10,7 @@ that combine the decks.
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -21,6 +22,7 @@ TRANSIENT = ROOT / "benches" / "channel.sp"
 NOISE = ROOT / "benches" / "channel_noise.sp"
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)$")
 CLOCK_WAVE = "channel_clock.txt"
+SAR = "trim_sar.vvp"
 TRANSIENT_FIGURES = ("final_code", "in_drift_before_release_mv", "trim_error_at_done_mv", "trim_time_us",
                      "power_mw", "mip_peak_mv")
 NOISE_FIGURES = ("noise_code", "trim_error_mv", "output_noise_mv", "decision_noise_mv", "reset_code",
@@ -119,6 +121,13 @@ def deck(template, header, netlist, extra=""):
 
 
 def simulate(name, text, folder):
+    # ngspice lower-cases d_cosim's sim_args, so the logic is copied beside the deck and named
+    # by a relative path, which a project folder with capitals cannot break
+    if SAR in text:
+        try:
+            shutil.copyfile(ROOT / "build" / SAR, folder / SAR)
+        except OSError as error:
+            raise BenchError(f"{SAR}: {error}")
     path = folder / f"{name}.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True)

@@ -9,10 +9,10 @@ The shaper is referenced to a replica of the preamplifier's input branch, so the
                              |                                        |           |
  strip --+-- in --[    preamp     ]-- pre --[ pzc ]-- sum --[ shaper ]-+-[ buffer ]-+-- out --> 2 pF
          |        Cf, Rf, clamp, Cc                    |    Rs || Cs   |           |
-      sensor                                           |      ^ vref   |      [ comparator ]<-- clk
+      sensor                                           |      ^ vref   |      [ comparator ]<-- latch_clk
       model                                            |  [ baseline_ref ]<-- vbl   | dec
-                                                       +<-- [ trim_dac ]<-- code[4:0], half --[ trim_sar ]<-- clk, rst_n
- iref --[ bias ]-- 10 uA to every block                                                  --> done, settle
+                                                       +<-- [ trim_dac ]<-- code[4:0], half --[ trim_sar ]<-- clk, rst_n, phys_request
+ iref --[ bias ]-- 10 uA to every block                                           latch_clk, done, settle, phys <--+
 ```
 
 ## Set-up and use
@@ -62,9 +62,15 @@ The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask.
 
 The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as less than 0.11 fC at every corner, while a 1 mV step on vddin is 100 fC (the supply bench). A white noise density on vddin of 1.37, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
 
+## Mode changes
+
+The board asks for a mode on trim_sar's phys_request input, which may change at any time. trim_sar synchronises it with two flops and, on a change, raises settle and drops done, sets its phys output one clock later, holds settle for five clocks, and then searches again as after reset, in the new mode. Because the preamplifier is in physics feedback while settle is high, the feedback switches only move at settle's edges, and the false pulses that they cause fall while done is low. done rises 15.2 us after the request. It rises at the same clock edge as the last decision and the release of the half-LSB cell, and out takes 0.3 to 0.4 us to reach the new code's level, so the output is valid from 0.5 us after done, after power-up as after a mode change. The mode bench holds the baseline and the output's excursion after a change in each direction. Reset clears the request's synchroniser and phys, so a physics request at power-up gives a calibration-mode search followed by a physics-mode one.
+
+## Start-up
+
 No block is self-biased, so no start-up row applies; the channel bench's power-up and the startup bench (10 pF with no leakage and 100 pF with 10 nA) are the start-up evidence.
 
-`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`; it has not been run on this version, and stands in the pending list.
+`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`. The preamplifier is simulated there from its extraction. In the run of this version every row holds at the four crossings except recovery_cal (0.83 to 33 %), which is open at the locked corners too; phys_linearity comes closest to its limit with 0.62 % at ss with the passives low and 1.62 V.
 
 ## Layout of the repository
 
