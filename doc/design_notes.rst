@@ -191,7 +191,9 @@ Boost loops below 45 deg on the extraction
    crossovers of 45 to 95 MHz close to the poles of the boosts' folded nodes. Fix: 2 pF from pc
    to vdd (xcpc) and Ccg from 0.8 to 1.8 pF, drawn in the load capacitor cell. At ss_cold the
    worst is then 61.4 deg (fold boost) and 65.5 deg (load boost), with enc, recovery_phys and the
-   main loop's margin unchanged in single-corner runs.
+   main loop's margin unchanged. The slower boosts come out of the 10 pC overload later, so
+   recovery_cal at tt, 100 pF rose from 0.94 to 2.90 % in the whole run; the row was already open
+   at the other corners.
 
 Input cascode gate bypass at ss_cold
    Symptom: in moved 18.9 mV over the 5 us before settle fell. Cause: the PMOS-only bypass of the

@@ -125,7 +125,9 @@ unless a development run is named.
        plates moved from vss to the loads' gate (cm). Boost loops on the extraction: 2 pF from pc
        to vdd and Ccg raised to 1.8 pF, drawn in the load capacitor cell.
      - loop bench, seven loops each opened at one gate, worst of the four modes and strips:
-       local_loops_pm {C4_RESULT}
+       local_loops_pm 61.8, 52.8, 60.8 deg (tt, ss_cold, ff_hot),
+       met; over both modes and strips 59.9, 52.8, 59.5 deg. Worst loops: sink replica with settle
+       high 52.8 deg, fold boost 59.5 deg, comparator 62.0 deg, load boost 65.3 deg.
    * - C5
      - DAC step 4.75 mV, half cell off 0.5 LSB, DNL never run, trim read before out settled,
        trim_with_noise 4.96 mV.
@@ -135,7 +137,8 @@ unless a development run is named.
        the area, comparator input filter raised from 8 to 12 kOhm (about 60 ns) for less
        decision noise.
      - dac bench: step 4.07, 4.10, 3.93 mV, 3.84 to 4.30 mV over 20 seeds; DNL at most 0.17 LSB;
-       half cell 0.50, 0.49, 0.52 LSB. {C5_RESULT}
+       half cell 0.50, 0.49, 0.52 LSB. trim_with_noise 3.80 mV worst over
+       20 seeds, so 1.20 mV of margin.
    * - C6
      - Promised figures not printed: open-loop gain, cascode margin at 10 pC (R1), decay beside
        Rpz Cpz (R3), start-up at 10 pF with no leakage (R2).
@@ -152,7 +155,10 @@ unless a development run is named.
        synchroniser, raises settle and drops done on a change, applies phys one clock later,
        holds settle for five clocks and trims again as after reset, so that the feedback
        switches move only at settle's edges while done is low.
-     - mode bench, 100 pF, 10 nA: {C7_RESULT}
+     - mode bench, 100 pF, 10 nA, tt, ss_cold, ff_hot: baseline error after the new trim 2.03,
+       1.30, 0.42 mV (to physics) and 0.94, 0.24, 0.30 mV (to calibration); out within 0.26 mV
+       of its level from 0.5 to 30 us after done. Within the first 0.5 us after done out still
+       moves by 2.5 to 8.3 mV while it reaches the last code (design notes).
    * - C8
      - The baseline reference left -19 to -32 mV at the reset code before mismatch.
      - half the trim range spent

@@ -30,37 +30,42 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Results
 
-Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit f087a14 (the same figures as the clean-clone run of 19a1a94), at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model, which is not built yet.
+Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit cd981b0, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model, which is not built yet.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.389 | 0.354 | 0.450 | met |
-| calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 0.954 | 0.976 | 0.905 | met |
-| peaking time error against 70 ns (%) | stretch, at most 10 | 56.4 | 75.6 | 46.1 | missed |
-| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.21 | 0.28 | 0.26 | met |
-| recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.31, 0.94 | 22.4, 34.2 | 23.6, 15.0 | missed, pending |
-| recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.22, 0.03 | 0.05, 0.09 | 0.43, 0.25 | met |
-| trim error, worst of 20 seeds (mV) | at most 5 | 2.54 | | | met |
-| untrimmed spread over 20 seeds (mV, sigma) | printed | 8.49 | | | stretch |
-| trim error plus 2.5 sigma of decision noise, worst of 20 seeds (mV) | at most 5 | 4.02 | | | met |
+| ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.388 | 0.354 | 0.449 | met |
+| calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 0.954 | 0.976 | 0.902 | met |
+| peaking time error against 70 ns (%) | stretch, at most 10 | 56.7 | 75.9 | 47.0 | missed |
+| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.22 | 0.27 | 0.28 | met |
+| recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.27, 2.90 | 22.4, 34.2 | 22.7, 14.6 | missed, pending |
+| recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.22, 0.04 | 0.08, 0.06 | 0.42, 0.24 | met |
+| trim error, worst of 20 seeds (mV) | at most 5 | 2.55 | | | met |
+| untrimmed spread over 20 seeds (mV, sigma) | printed | 8.06 | | | stretch |
+| trim error plus 2.5 sigma of decision noise, worst of 20 seeds (mV) | at most 5 | 3.80 | | | met |
 | trim time (us) | at most 8 | 7.50 | 7.50 | 7.50 | met |
-| preamplifier phase margin, worst of 4 cases (deg) | at least 60 | 72.2 to 102.8 over all | | | met |
-| shaper phase margin (deg) | at least 60 | 113.3 | 117.1 | 109.6 | met |
-| local loops, worst phase margin (deg) | at least 45 | 32.0 | 29.9 | 36.8 | missed, pending |
+| preamplifier phase margin, worst of 4 cases (deg) | at least 60 | 77.1 | 73.5 | 80.4 | met |
+| shaper phase margin (deg) | at least 60 | 113.4 | 117.3 | 109.7 | met |
+| local loops, worst phase margin (deg) | at least 45 | 61.8 | 52.8 | 60.8 | met |
+| local loops over both modes and 10 and 100 pF (deg) | at least 45 | 59.9 | 52.8 | 59.5 | met |
 | power at 1.8 V (mW) | at most 10 | 8.68 | | | met |
-| MIP signal to noise, 4 fC at 100 pF | at least 8 | 10.3 | 11.3 | 8.90 | met |
+| MIP signal to noise, 4 fC at 100 pF | at least 8 | 10.3 | 11.4 | 8.93 | met |
 | in node change before reset release (mV) | at most 1 | 0 | 0.64 | 0 | met |
-| 1 mV step on vdd, as input charge (fC) | at most 0.4 | 0.093 | 0.088 | 0.107 | met |
+| 1 mV step on vdd, as input charge (fC) | at most 0.4 | 0.096 | 0.091 | 0.111 | met |
 | DAC step (mV) | 3.6 to 4.4 | 4.07 | 4.10 | 3.93 | met |
 | DAC DNL, worst of 20 seeds (LSB) | at most 0.5 | 0.17 | | | met |
-| comparator clock step at out after done (uV) | at most 10 | 1.33 | 5.21 | 0.17 | met |
-| physics residual over 20 seeds, 10 and 100 pF (%) | at most 1 | 0.33 worst | | | met |
+| comparator clock step at out after done (uV) | at most 10 | 1.38 | 5.19 | 0.05 | met |
+| physics residual over 20 seeds, 10 and 100 pF (%) | at most 1 | 0.31 worst | | | met |
+| baseline error after a change to physics mode (mV) | at most 5 | 2.03 | 1.30 | 0.42 | met |
+| baseline error after a change back to calibration mode (mV) | at most 5 | 0.94 | 0.24 | 0.30 | met |
+| out excursion from 0.5 to 30 us after done, change to physics (mV) | at most 1 | 0.24 | 0.24 | 0.26 | met |
+| out excursion from 0.5 to 30 us after done, change to calibration (mV) | at most 1 | 0.23 | 0.19 | 0.25 | met |
 
 The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask. The kit's mismatch models cover the MOS devices, res_high_po (body and head) and cap_mim_m3_1. The drawn preamplifier passes DRC in both of the kit's decks and matches its schematic in LVS (`signoff run signoff/preamp.toml`); its own phase-margin row is met on the extraction. The cell is 384.1 by 405.1 um (155,600 um2) and is shown in `doc/preamp_layout.png`.
 
 ## Supplies
 
-The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as less than 0.11 fC at every corner, while a 1 mV step on vddin is 100 fC (the supply bench). A white noise density on vddin of 1.37, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
+The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.111 fC at every corner, while a 1 mV step on vddin is 77 to 101 fC (the supply bench). A white noise density on vddin of 1.36, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
 
 ## Mode changes
 
