@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/saprel.toml
 
-.PHONY: all build test channel plots signoff crossings clean deps
+.PHONY: all build test channel plots signoff crossings clean deps flow
 
 all: build
 
@@ -33,6 +33,21 @@ channel: build deps
 	$(SIGNOFF) sim $(CONFIG) channel --corner tt --samples 0
 	$(PYTHON) scripts/plot_channel.py build/signoff/saprel.sim.channel/spec/channel/tt/channel_wave.txt doc/channel_tt.png
 
+# the datasheet's curves at typical; run make enc-sweep and make model-sweeps first
+PLOT_INPUTS = --pulses build/signoff/plots.sim.pulses/spec/pulses/tt --trim build/signoff/plots.sim.dac/spec/dac/tt/dac_transfer.txt \
+	--linearity build/signoff/plots.sim.linearity/spec/linearity/tt/linearity_peaks.txt \
+	--enc build/model/enc_sweep.csv --pileup build/model/pileup.csv
+
+plots: build deps
+	$(SIGNOFF) sim plots/plots.toml pulses --corner tt
+	$(SIGNOFF) sim plots/plots.toml dac --corner tt
+	$(SIGNOFF) sim plots/plots.toml linearity --corner tt
+	$(PYTHON) scripts/plot_datasheet.py $(PLOT_INPUTS) --out doc
+
+# the stock OpenROAD flow on trim_sar for sky130hd, into build/flow/
+flow:
+	flow/run.sh build/flow
+
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
 
@@ -43,3 +58,15 @@ clean:
 crossings: build
 	-$(SIGNOFF) run crossings/crossings.toml
 	$(PYTHON) scripts/crossings_table.py crossings/crossings.toml build/signoff/crossings/spec/values.csv doc/crossings.rst
+
+# long sweeps on the model, with its parameters from the model bench at typical: every result, misses too,
+# goes to doc/model_sweeps.rst, and the waves and sweep tables to build/model/
+.PHONY: model-sweeps enc-sweep
+model-sweeps: build deps
+	-$(SIGNOFF) sim $(CONFIG) model --corner tt -j 1 --out build/model/bench
+	$(PYTHON) scripts/model_sweeps.py build/model/bench/spec/model/tt build/model doc/model_sweeps.rst
+
+# ENC at four strip capacitances from the noise bench on the transistors, to doc/enc_sweep.rst
+enc-sweep: build deps
+	-$(SIGNOFF) sim $(CONFIG) noise --corner tt --at cdet=10p,33p,68p,100p -j 2 --out build/model/enc
+	$(PYTHON) scripts/enc_sweep.py build/model/enc doc/enc_sweep.rst build/model/enc_sweep.csv

@@ -42,6 +42,7 @@ xcomp vdd 0 out vbl clk dec ib_cmp comparator
 .control
 * transfer over every code, half cell off
 dc vcode 0 31 1
+wrdata dac_transfer.txt v(out)
 let level = v(out)
 let current = i(vdac)
 let lsb_current = (current[0] - current[31]) / 31

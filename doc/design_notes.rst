@@ -234,3 +234,24 @@ Noise after a co-simulated transient
    Symptom: signoff voided the channel runs. Cause: .noise after a d_cosim transient prints
    mismatch warnings and does not keep the trimmed code. Fix: the channel bench is a command
    bench that runs the transient, then a second deck with the trimmed code on static drivers.
+
+Logic and flow
+--------------
+
+Settle released at the edge where phys changes
+   Symptom: the logic bench counted five failures, each with settle falling in the same clock as
+   phys. Cause: in trim_sar's settle branch the end of the hold count was tested before a new
+   request, so a request reaching the synchroniser's second flop in the last clock of the hold
+   changed phys at the edge where settle fell, and a skew between them could pulse the
+   preamplifier's mode decode. Fix: a new request is tested first and restarts the hold.
+
+Clock gating of latch_clk not timed
+   Symptom: with latch_clk declared a generated clock, the timer reported it as an unconstrained
+   endpoint and made no clock-gating check. Cause: no register inside trim_sar is clocked behind
+   the gate. Fix: latch_clk is timed as an output against clk, so that done, launched on the
+   falling edge, settles before clk rises.
+
+Slack read back as zero
+   Symptom: every slack of the corner timing printed as 0.0000. Cause: the timer's worst-slack
+   command returns seconds. Fix: the slack of each path group's worst path is read in the
+   timer's user units.

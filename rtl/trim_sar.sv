@@ -54,16 +54,18 @@ module trim_sar (
             idle   <= 2'd0;
             hold   <= 3'd4;
         end else if (settle) begin
-            if (hold == 3'd0) begin
+            if (request[1] != phys) begin
+                // settle stays high for five cycles after phys last changes, well over the 3 us
+                // for the strip at 100 pF to come to rest in physics feedback; a request that
+                // arrives in the last cycle must restart the count, or phys and settle would
+                // change at the same edge
+                hold <= 3'd4;
+            end else if (hold == 3'd0) begin
                 // the feedback switches inject charge when settle falls, and the output takes
                 // about 2 us to come back within 0.2 mV, so two idle cycles pass before the first
                 // decision
                 settle <= 1'b0;
                 idle   <= 2'd2;
-            end else if (request[1] != phys) begin
-                // settle stays high for five cycles after phys last changes, well over the 3 us
-                // for the strip at 100 pF to come to rest in physics feedback
-                hold <= 3'd4;
             end else begin
                 hold <= hold - 3'd1;
             end

@@ -1,0 +1,345 @@
+Saprel datasheet
+================
+
+Saprel is one readout channel for a DC-coupled silicon strip of 10 to 100 pF, delivered as SKY130
+IP at 1.8 V. A folded-cascode charge-sensitive preamplifier integrates the strip current on a
+feedback capacitor. The capacitor switches between a calibration gain for single MIPs (0.5 pF,
+1 MOhm) and a physics gain for showers up to 10 pC (20.5 pF, 24.7 kOhm). A pole-zero network
+cancels the 500 ns preamplifier decay and forms the differentiator of a first-order CR-RC shaper.
+The shaper's integrator drives the output through a Miller-compensated class-A buffer into a 2 pF
+sampling load. At power-up, and after every change of mode, a 5-bit successive-approximation
+search clocked at 1 MHz sets a current DAC at the shaper's summing node until a latched comparator
+finds the output at the baseline target.
+
+Design
+------
+
+The input device is a low-threshold PMOS of 6000 um by 0.5 um at 3.2 mA, with its source on a
+supply port of its own (vddin) that the board decouples to the strip's return. An input cascode
+keeps the folding node free of the input device's output conductance. The folding node sits at
+about 0.33 V, held there by a gain-boosted low-threshold NMOS cascode, and the load is a cascoded
+PMOS source whose own boost holds it 0.12 V below vdd. pre, the high-impedance node, drives the
+pole-zero network directly. The open-loop gain is 79 to 82 dB, so that in calibration mode at
+100 pF less than 5 % of the charge stays on the strip.
+
+In physics mode the in-side switch xswi adds Cf_phys (twenty 1 pF units) and its resistor, and a
+62 pF compensation capacitor Cc is switched onto pre so that the loop keeps its phase margin at
+10 pF. In calibration mode a clamp across the feedback conducts once pre has swung by a few
+hundred millivolts, so that a 10 pC shower does not leave the preamplifier saturated for the
+whole of the 1 MOhm decay.
+
+The shaper's reference vref comes from baseline_ref, a replica of the preamplifier's input branch
+followed by a divider made of scaled copies of the pole-zero and shaper resistors. The output
+baseline therefore follows vbl, and not the supply, process or temperature, and the trim only
+removes mismatch and leakage. The DAC steps the output by 4 mV a code, around a mid code of 16,
+and a half-LSB cell is on during the search so that the trimmed baseline lies within half a step
+of vbl.
+
+The drawn preamplifier (``layout/preamp.py``, 384.1 by 405.1 um, 155,600 um2) contains the
+amplifier with its feedback array, switches, clamp and compensation. Cf's four units sit in the
+middle of the Cf_phys array inside a ring of dummies, every matched pair is interdigitated or in
+common centroid, and the input device's fingers form one array with dummies at both ends. Its
+large bias filters (``preamp_filter``) stay a schematic cell.
+
+.. image:: preamp_layout.png
+   :width: 60 %
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 76
+
+   * - Port
+     - Direction
+     - Function
+   * - vdd
+     - supply
+     - 1.8 V, every block except those on vddin
+   * - vddin
+     - supply
+     - 1.8 V for the input devices, their cascode bias, the in-side physics switch and the
+       baseline reference's replica; decoupled on the board to the strip's return
+   * - vss
+     - supply
+     - ground, the strip's return
+   * - in
+     - input
+     - strip, DC coupled, up to 10 nA of leakage into the pin
+   * - out
+     - output
+     - shaped pulse above the baseline vbl, into a 2 pF sampling load
+   * - iref
+     - input
+     - 10 uA reference current into the IP
+   * - vbl
+     - input
+     - baseline target, 0.35 to 0.50 V
+   * - phys
+     - input
+     - feedback mode from trim_sar (0 calibration, 1 physics)
+   * - settle
+     - input
+     - from trim_sar; high puts the preamplifier in physics feedback and releases the bias filters
+   * - code4 to code0, half
+     - input
+     - trim code and half-LSB cell from trim_sar
+   * - clk
+     - input
+     - comparator latch clock, trim_sar's latch_clk; the latch evaluates while it is high
+   * - dec
+     - output
+     - comparator decision, high when out is below vbl
+
+trim_sar is the digital part of the channel. It runs on the falling edge of the 1 MHz clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 10 72
+
+   * - Port
+     - Direction
+     - Function
+   * - clk
+     - input
+     - 1 MHz
+   * - rst_n
+     - input
+     - reset, active low; asserted at any time, released within 100 ns after a rising edge of
+       clk, since it has no synchroniser
+   * - dec
+     - input
+     - from the comparator
+   * - phys_request
+     - input
+     - mode asked for by the board, asynchronous; synchronised by two flops
+   * - code[4:0], half
+     - output
+     - to the DAC; code 16 and half low under reset
+   * - settle
+     - output
+     - high under reset and during a mode change
+   * - done
+     - output
+     - high once the search has ended; the output is valid 0.5 us later
+   * - phys
+     - output
+     - mode applied to the preamplifier; changes only while settle is high
+   * - latch_clk
+     - output
+     - clk gated with done, so the comparator stops latching while the channel takes data
+
+Modes and sequences
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle
+     - phys
+     - Feedback
+     - Use
+   * - 1
+     - either
+     - physics (20.5 pF, 24.7 kOhm)
+     - power-up and mode change, the strip charges in about 3 us at 100 pF
+   * - 0
+     - 0
+     - calibration (0.5 pF, 1 MOhm), clamp armed
+     - single MIPs
+   * - 0
+     - 1
+     - physics, clamp off
+     - showers up to 10 pC
+
+Under reset settle is high, the code is 16 and phys is 0. At the first falling clock edge after
+rst_n rises, settle falls. Two idle clocks follow, because the feedback switches inject charge
+when settle falls, and then half rises and the search tries one bit a clock from the top, keeping
+a bit while dec says out is still below vbl. After the fifth decision half falls and done rises,
+7.5 us after reset is released. done rises at the same edge as the last decision, and out takes
+0.3 to 0.4 us to reach the last code's level, so out is valid from 0.5 us after done.
+
+A change of phys_request is taken two clocks later. trim_sar then raises settle, drops done and
+half and returns the code to 16, sets phys one clock later, holds settle for five clocks after phys
+last changed, and runs the same sequence as after reset. done rises again 15.2 us after the
+request. The feedback switches move only at settle's edges, so the false pulses of a mode change
+fall while done is low. A physics request at power-up gives a calibration-mode search followed by
+a physics-mode one.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Minimum
+     - Typical
+     - Maximum
+     - Unit
+   * - vdd, vddin
+     - 1.62
+     - 1.8
+     - 1.98
+     - V
+   * - temperature
+     - 0
+     -
+     - 70
+     - C
+   * - strip capacitance
+     - 10
+     -
+     - 100
+     - pF
+   * - strip leakage into in
+     - 0
+     -
+     - 10
+     - nA
+   * - iref
+     -
+     - 10
+     -
+     - uA
+   * - vbl
+     - 0.35
+     - 0.40
+     - 0.50
+     - V
+   * - clock
+     -
+     - 1
+     -
+     - MHz
+   * - white noise density on vddin, 10 kHz to 300 MHz
+     -
+     -
+     - 0.6
+     - nV per root Hz
+   * - sampling load on out
+     -
+     - 2
+     -
+     - pF
+
+Both supplies must be up before rst_n rises. A supply that comes up 10 us late leaves in hundreds
+of millivolts from its level when the search starts. A white noise density on vddin of 1.36, 1.32
+and 1.51 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is
+why vddin must stay below 0.6 nV per root Hz.
+
+Electrical characteristics
+--------------------------
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
+1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
+signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit {RUN}, with the preamplifier
+simulated from its extracted layout (capacitance only) and every other block from its schematic.
+Model figures come from the model bench of the same run, whose parameters are block simulations
+at the same corner. Noise is from .noise, since ngspice's devices are silent in transient. The
+trim figures are over twenty fixed mismatch seeds at tt.
+
+.. include:: characteristics.rst
+
+The calibration gain and the peaking time are held within this datasheet's own range at every
+corner by two rows that read the model's parameters: calibration gain at 100 pF from
+1.9 to 2.8 mV/fC, and peaking time at 100 pF from 90 to 140 ns.
+
+Curves
+------
+
+The curves are drawn by ``scripts/plot_datasheet.py`` from the waveforms of ``make plots``
+(transistors, tt), ``make enc-sweep`` (transistors, tt) and ``make model-sweeps`` (model with the
+tt parameters).
+
+.. image:: datasheet_pulses.png
+
+.. image:: datasheet_enc.png
+   :width: 48 %
+
+.. image:: datasheet_linearity.png
+   :width: 48 %
+
+.. image:: datasheet_trim.png
+   :width: 48 %
+
+.. image:: datasheet_pileup.png
+   :width: 48 %
+
+The long sweeps are recorded in the generated tables of the model sweeps and of ENC against strip
+capacitance, with their misses. On the model with the tt parameters, the mean sampled peak of
+4 fC arrivals at 100 pF moves by 1 % at a mean rate of 47 kHz, and 1000 power-up searches over
+drawn offsets and noise end at most 4.8 mV from vbl. On the transistors at tt, the ENC is 0.24,
+0.27, 0.33 and 0.39 fC at 10, 33, 68 and 100 pF.
+
+What the 1.8 V supply changed
+-----------------------------
+
+The channel follows the front end with continuous pulse shaping of The Concept of LumiCal Readout
+Electronics (section 2.1), designed in a 0.35 um process at 3.3 V: preamplifier, pole-zero
+cancellation and a first-order CR-RC shaper near 70 ns, with switched calibration and physics
+gains, both amplifiers folded cascodes with active loads. At 1.8 V four things had to change.
+
+Physics feedback capacitance. The original used about 10 pF in physics mode. At 1.8 V the
+preamplifier's core node can fall only about 0.5 V at ss, 0 C, 1.62 V before the NMOS cascode
+leaves saturation, so 10 pC needs about 20 pF. Saprel uses 20.5 pF (Cf_phys and Cf) with 24.7 kOhm,
+which keeps the 500 ns decay of calibration mode, and pre falls by at most 0.51 V at 10 pC with the
+capacitors at their low corner. The linearity row holds at 0.28 % at the worst corner, and the
+cascode keeps at least 142 mV of Vds above Vdsat at the bottom of the swing at ss_cold.
+
+Open-loop gain for calibration mode. The original's analysis (section 2.1) notes that with
+Cf near 400 fF and a preamplifier gain below 1000, part of the charge is lost to a 100 pF sensor,
+so the calibration amplitude and peaking time depend on the capacitance. The loss is about
+Cdet / (A Cf). With Cf = 0.5 pF and 100 pF it is 20 % at a gain of 1000, so Saprel needs about
+80 dB to keep the 100 pF gain within a few per cent of the 10 pF gain. A folded cascode at 1.8 V
+cannot stack devices for that gain, so both cascodes are gain-boosted, and the open-loop gain is
+79 to 82 dB. The calibration gain at 100 pF is 0.90 to 0.98 of that at 10 pF.
+
+Low-threshold input device. At 1.8 V the input device's Vsg sets the input level, and that level
+with the folding node's must leave the cascode and the sinks in saturation at ss, 0 C. A regular
+PMOS would put in near 0.7 V at ss_cold, too close to the folding node. The low-threshold PMOS
+keeps in at 1.03 V at ss_cold and 1.25 V at tt. It also runs near gm/Id of 13 at 3.2 mA, which is
+what the 0.5 fC noise figure at 100 pF needs.
+
+Headroom of the folded cascode. The 0.35 um design had 3.3 V to share among the input device,
+the folding sink, the cascode and the load. At 1.8 V the folding node is held at 0.33 V, the sinks
+carry 0.1 V of degeneration, the cascode is a low-threshold NMOS, the load source is held only
+0.12 V below vdd by its own boost, and no follower sits between the core node and its loads. The
+measured prototype (LumiCal readout architecture and design, the front-end measurements)
+reported 0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.35 to
+0.45 fC at 100 pF and its power is 8.68 mW.
+
+Open items
+----------
+
+The following items are open. Each stays in the project's pending list or is printed as a
+stretch row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 30 46
+
+   * - Item
+     - Figure
+     - Reason
+   * - recovery after 10 pC in calibration mode
+     - {RECOVERY} (limit 1 %)
+     - The clamp engages too late at ss_cold, where pre reaches its floor first, and the decay of
+       pre is 13 to 15 % longer than Rpz Cpz on the extraction. Three clamp designs are recorded
+       in the design notes. The row is held until the whole specification is built.
+   * - peaking time within 10 % of 70 ns (stretch)
+     - {PEAKING}
+     - The buffer's 1 pF Miller capacitor and 1.3 pF at pre, kept for noise and for the phase
+       margin at 10 pF, lengthen the pulse. A 2-bit setting of the shaping constants, chosen at
+       power-up, would be needed to hold it at every corner.
+   * - decay of pre against Rpz Cpz (stretch)
+     - 13 to 15 % longer
+     - The clamp adds about 30 fF across Cf, and the layout about 40 fF between fb and pre and fpa.
+   * - noise share of the input device
+     - 25 % of the output noise power at ff_hot
+     - The aim of 40 % is not reached. The folding sinks, the pole-zero and shaper resistors and
+       the DAC carry the rest. The ENC rows are met.
+   * - timing corners of the trim logic
+     - ss at 1.60 V and 100 C, ff at 1.95 V and -40 C
+     - The kit's Liberty has no view at 1.62 V or 1.98 V, so the nearest views stand in.

@@ -1,0 +1,3 @@
+* The cells of bench noise
+* preamp, extracted by the project
+* preamp

@@ -17,7 +17,7 @@ The shaper is referenced to a replica of the preamplifier's input branch, so the
 
 ## Set-up and use
 
-The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice 45, Icarus Verilog and the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
+The project needs `signoff`, the project's sign-off command, installed on the machine with ngspice 45, Icarus Verilog, KLayout's Python module, Magic and Netgen (through `signoff`), the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys, and the sky130A PDK under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off; SIGNOFF OPEN means that everything that failed is on the pending list in `signoff/pending`.
 
 | command | what it does |
 |---|---|
@@ -25,6 +25,10 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 | `make test` | installs the Python packages of `requirements.txt` and runs the tests of the project's measurement scripts |
 | `make build` | builds the trim logic, draws the preamplifier (`layout/preamp.py`, into `build/gds/`), extracts it and merges its fingers into `build/extracted/preamp_merged.spice` |
 | `make crossings` | runs the range crossings and writes `doc/crossings.rst` |
+| `make flow` | runs the stock OpenROAD flow on trim_sar (`flow/run.sh`) into `build/flow/` |
+| `make model-sweeps` | runs the model's linearity, pile-up and trim sweeps and writes `doc/model_sweeps.rst` |
+| `make enc-sweep` | runs the noise bench at 10, 33, 68 and 100 pF and writes `doc/enc_sweep.rst` |
+| `make plots` | runs the transistor pulses and the DAC transfer at tt (`plots/plots.toml`) and draws the datasheet's curves into `doc/` |
 
 `make signoff` runs every check of `signoff/saprel.toml`, which is what `.ci/run` does on each configuration in `signoff/` after `make build` and `make test`.
 
@@ -85,8 +89,12 @@ No block is self-biased, so no start-up row applies; the channel bench's power-u
 | `layout/` | the preamplifier's klayout.db script, its render script and the extraction configuration |
 | `crossings/` | the configuration of the range crossings |
 | `rtl/` | `trim_sar.sv` and the co-simulation top `trim_sar_cosim.sv` |
+| `verif/` | the self-checking testbench of trim_sar and its reset test |
+| `model/` | the real-number model of the channel and the models of the trim DAC and comparator |
+| `flow/` | the OpenROAD flow script, its configuration, constraints and corner timing |
+| `plots/` | the configuration that records the datasheet's transistor waveforms |
 | `benches/` | ngspice testbenches named in `signoff/saprel.toml`, and the sensor model and fixture in `benches/lib/` |
-| `scripts/` | the linearity fit, the channel bench and the channel plot |
+| `scripts/` | the command benches (channel, mode, model, logic, flow), the measurement scripts, the table generators and the plot scripts |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes, plots |
+| `doc/` | datasheet, design review table, design notes, generated tables, plots |
 | `tests/` | tests of the scripts; inputs written here are in `tests/cases/` |
