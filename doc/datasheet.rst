@@ -234,10 +234,11 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
-signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit {RUN}, with the preamplifier
+signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit 43a4162, with the preamplifier
 simulated from its extracted layout (capacitance only) and every other block from its schematic.
-Model figures come from the model bench of the same run, whose parameters are block simulations
-at the same corner. Noise is from .noise, since ngspice's devices are silent in transient. The
+In the Source column, extracted means the channel with the extracted preamplifier and the other
+blocks as schematics, and schematic means a bench without the preamplifier. Model figures come
+from the model bench of the same run, whose parameters are block simulations at the same corner. Noise is from .noise, since ngspice's devices are silent in transient. The
 trim figures are over twenty fixed mismatch seeds at tt.
 
 .. include:: characteristics.rst
@@ -245,6 +246,21 @@ trim figures are over twenty fixed mismatch seeds at tt.
 The calibration gain and the peaking time are held within this datasheet's own range at every
 corner by two rows that read the model's parameters: calibration gain at 100 pF from
 1.9 to 2.8 mV/fC, and peaking time at 100 pF from 90 to 140 ns.
+
+Trim logic
+----------
+
+trim_sar is simulated in Icarus around the real-number models of the DAC and the comparator by a
+self-checking testbench: starting offsets across the DAC's range and beyond it in quarter steps at
+five comparator offsets, all 32 decision sequences, reset at every stage of a search, a stopped
+clock, and mode requests at every clock of a search and of a previous change. In the run of
+43a4162 it made 89,701 checks with no failure, and the reset test left none of its outputs
+unknown in 83 checks. The stock OpenROAD flow for sky130hd places and routes it (about 90 cells
+on a 60 by 60 um die) with no detailed-route violation. With a 5 % derate, each corner timed with
+its own Liberty, the worst setup slack is 19.3 ns at slow and 19.8 ns at fast, and the worst hold
+slack 0.70 ns at slow and 0.15 ns at fast. dec and rst_n are constrained to arrive within 100 ns
+of the rising edge of clk, phys_request to reach its synchroniser within 20 ns, and the outputs
+to settle 400 ns before the next rising edge.
 
 Curves
 ------
@@ -324,12 +340,12 @@ stretch row.
      - Figure
      - Reason
    * - recovery after 10 pC in calibration mode
-     - {RECOVERY} (limit 1 %)
+     - 0.27 and 2.9 % at tt, 22.4 and 34.2 % at ss_cold, 22.7 and 14.6 % at ff_hot, at 10 and 100 pF (limit 1 %)
      - The clamp engages too late at ss_cold, where pre reaches its floor first, and the decay of
        pre is 13 to 15 % longer than Rpz Cpz on the extraction. Three clamp designs are recorded
        in the design notes. The row is held until the whole specification is built.
    * - peaking time within 10 % of 70 ns (stretch)
-     - {PEAKING}
+     - up to 57, 76 and 47 % off at tt, ss_cold and ff_hot (111, 124 and 104 ns at 100 pF)
      - The buffer's 1 pF Miller capacitor and 1.3 pF at pre, kept for noise and for the phase
        margin at 10 pF, lengthen the pulse. A 2-bit setting of the shaping constants, chosen at
        power-up, would be needed to hold it at every corner.

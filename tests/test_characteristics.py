@@ -46,3 +46,14 @@ def test_garbled_value_or_header_fails():
         values("enc,tt,nan\n")
     with pytest.raises(characteristics.TableError, match="header"):
         characteristics.read_values(io.StringIO("enc,tt,0.39\n"))
+
+
+def test_status_reads_each_kind_of_limit():
+    assert characteristics.status([0.3, 0.45], "at most 0.5", False) == "met"
+    assert characteristics.status([0.3, 0.55], "at most 0.5", False) == "missed"
+    assert characteristics.status([61, 59], "at least 60", False) == "missed"
+    assert characteristics.status([2.2, 2.6], "1.9 to 2.8", False) == "met"
+    assert characteristics.status([1.7, 2.6], "1.9 to 2.8", False) == "missed"
+    assert characteristics.status([56.7], "at most 10", True) == "missed (stretch)"
+    with pytest.raises(characteristics.TableError):
+        characteristics.status([1.0], "about 1", False)

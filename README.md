@@ -34,14 +34,14 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Results
 
-Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit cd981b0, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Nothing here is from the model, which is not built yet.
+Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit 43a4162, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
 | ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.388 | 0.354 | 0.449 | met |
 | calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 0.954 | 0.976 | 0.902 | met |
 | peaking time error against 70 ns (%) | stretch, at most 10 | 56.7 | 75.9 | 47.0 | missed |
-| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.22 | 0.27 | 0.28 | met |
+| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.215 | 0.273 | 0.276 | met |
 | recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.27, 2.90 | 22.4, 34.2 | 22.7, 14.6 | missed, pending |
 | recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.22, 0.04 | 0.08, 0.06 | 0.42, 0.24 | met |
 | trim error, worst of 20 seeds (mV) | at most 5 | 2.55 | | | met |
@@ -64,6 +64,17 @@ Every figure below is from the whole run of `signoff run signoff/saprel.toml` th
 | baseline error after a change back to calibration mode (mV) | at most 5 | 0.94 | 0.24 | 0.30 | met |
 | out excursion from 0.5 to 30 us after done, change to physics (mV) | at most 1 | 0.24 | 0.24 | 0.26 | met |
 | out excursion from 0.5 to 30 us after done, change to calibration (mV) | at most 1 | 0.23 | 0.19 | 0.25 | met |
+| model peak against the transistors, 4 fC, calibration (%) | at most 3 | 0.53 | 0.55 | 0.19 | met |
+| model peak against the transistors, 5 pC, physics (%) | at most 3 | 0.23 | 0.46 | 0.51 | met |
+| calibration gain at 100 pF, model (mV/fC) | 1.9 to 2.8 | 2.42 | 2.21 | 2.56 | met |
+| peaking time at 100 pF, model (ns) | 90 to 140 | 111 | 124 | 104 | met |
+| trim_sar testbench failures (of 89,701 checks) | 0 | 0 | | | met |
+| trim_sar outputs unknown after reset | 0 | 0 | | | met |
+| trim_sar detailed-route violations | 0 | 0 | | | met |
+| trim_sar setup slack, slow and fast, 5 % derate (ns) | at least 0 | 19.3, 19.8 | | | met |
+| trim_sar hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.70, 0.15 | | | met |
+
+Four planted faults, each a patch in `tests/faults/` that the run applies to a copy, are caught in the same run: the in-side physics switch on the wrong phase of the mode decode (fails enc), one Cf unit left unconnected in the layout script (fails LVS in `signoff/preamp.toml`), the shaper's Cs built of two units (fails datasheet_cal_gain, since the model's calibration gain falls to 1.56 to 1.89 mV/fC over the corners while the model still agrees with the transistors within 0.7 %), and a search that keeps a bit on the wrong decision (fails logic_bench).
 
 The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask. The kit's mismatch models cover the MOS devices, res_high_po (body and head) and cap_mim_m3_1. The drawn preamplifier passes DRC in both of the kit's decks and matches its schematic in LVS (`signoff run signoff/preamp.toml`); its own phase-margin row is met on the extraction. The cell is 384.1 by 405.1 um (155,600 um2) and is shown in `doc/preamp_layout.png`.
 
