@@ -23,8 +23,10 @@ pole-zero network directly. The open-loop gain is 79 to 82 dB, so that in calibr
 100 pF less than 5 % of the charge stays on the strip.
 
 In physics mode the in-side switch xswi adds Cf_phys (twenty 1 pF units) and its resistor, and a
-62 pF compensation capacitor Cc is switched onto pre so that the loop keeps its phase margin at
-10 pF. In calibration mode a clamp across the feedback conducts once pre has swung by a few
+switch ties the bottom plate of a 62 pF compensation capacitor Cc on pre to vdd, so that the loop
+keeps its phase margin at 10 pF. In calibration mode that plate is held at vdd only through a
+weak pull-up, so Cc leaves pre alone above 10 kHz and no charge moves through it at a mode
+change. In calibration mode a clamp across the feedback conducts once pre has swung by a few
 hundred millivolts, so that a 10 pC shower does not leave the preamplifier saturated for the
 whole of the 1 MOhm decay.
 
@@ -234,12 +236,13 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
-signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit 43a4162, with the preamplifier
-simulated from its extracted layout (capacitance only) and every other block from its schematic.
+signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit 43a4162 (the run of
+f68cf56 gave the same figures), with the preamplifier simulated from its extracted layout (capacitance only) and every other block from its schematic.
 In the Source column, extracted means the channel with the extracted preamplifier and the other
 blocks as schematics, and schematic means a bench without the preamplifier. Model figures come
-from the model bench of the same run, whose parameters are block simulations at the same corner. Noise is from .noise, since ngspice's devices are silent in transient. The
-trim figures are over twenty fixed mismatch seeds at tt.
+from the model bench of the same run, whose parameters are block simulations at the same corner.
+Noise is from .noise, since ngspice's devices are silent in transient. The trim figures are over
+twenty fixed mismatch seeds at tt.
 
 .. include:: characteristics.rst
 
@@ -300,9 +303,9 @@ gains, both amplifiers folded cascodes with active loads. At 1.8 V four things h
 Physics feedback capacitance. The original used about 10 pF in physics mode. At 1.8 V the
 preamplifier's core node can fall only about 0.5 V at ss, 0 C, 1.62 V before the NMOS cascode
 leaves saturation, so 10 pC needs about 20 pF. Saprel uses 20.5 pF (Cf_phys and Cf) with 24.7 kOhm,
-which keeps the 500 ns decay of calibration mode, and pre falls by at most 0.51 V at 10 pC with the
-capacitors at their low corner. The linearity row holds at 0.28 % at the worst corner, and the
-cascode keeps at least 142 mV of Vds above Vdsat at the bottom of the swing at ss_cold.
+which keeps the 500 ns decay of calibration mode. The linearity row holds at 0.28 % at the worst
+corner, and the cascode keeps at least 142 mV of Vds above Vdsat at the bottom of the 10 pC swing
+at ss_cold.
 
 Open-loop gain for calibration mode. The original's analysis (section 2.1) notes that with
 Cf near 400 fF and a preamplifier gain below 1000, part of the charge is lost to a 100 pF sensor,
@@ -313,10 +316,11 @@ cannot stack devices for that gain, so both cascodes are gain-boosted, and the o
 79 to 82 dB. The calibration gain at 100 pF is 0.90 to 0.98 of that at 10 pF.
 
 Low-threshold input device. At 1.8 V the input device's Vsg sets the input level, and that level
-with the folding node's must leave the cascode and the sinks in saturation at ss, 0 C. A regular
-PMOS would put in near 0.7 V at ss_cold, too close to the folding node. The low-threshold PMOS
-keeps in at 1.03 V at ss_cold and 1.25 V at tt. It also runs near gm/Id of 13 at 3.2 mA, which is
-what the 0.5 fC noise figure at 100 pF needs.
+with the folding node's must leave the input cascode, the cascode and the sinks in saturation at
+ss, 0 C. A regular PMOS, with its higher threshold, would take in lower by the difference and
+leave too little room above the folding node. The low-threshold PMOS keeps in at 1.03 V at
+ss_cold. It also runs near gm/Id of 13 at 3.2 mA, which is what the 0.5 fC noise figure at 100 pF
+needs.
 
 Headroom of the folded cascode. The 0.35 um design had 3.3 V to share among the input device,
 the folding sink, the cascode and the load. At 1.8 V the folding node is held at 0.33 V, the sinks
