@@ -150,14 +150,25 @@ def combine(transient, noise):
     }
 
 
-def main():
+def signoff_paths(bench):
+    """SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR, or None once the unset one is named."""
     try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
+        return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
-        print(f"channel_bench: {missing.args[0]} is not set", file=sys.stderr)
+        print(f"{bench}: {missing.args[0]} is not set", file=sys.stderr)
+        return None
+
+
+def print_figures(result):
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
+def main():
+    paths = signoff_paths("channel_bench")
+    if paths is None:
         return 2
+    header, netlist, folder = paths
     try:
         transient = figures(simulate("channel", deck(TRANSIENT, header, netlist), folder), TRANSIENT_FIGURES)
         code = trim_code(transient["final_code"])
@@ -172,8 +183,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"channel_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in {**transient, **step, **noise, **combined}.items():
-        print(f"{name} = {value:.6g}")
+    print_figures({**transient, **step, **noise, **combined})
     return 0
 
 

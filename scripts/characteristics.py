@@ -2,10 +2,11 @@
 """Writes the datasheet's table of electrical characteristics (a reStructuredText list-table) from
 the values.csv of a whole signoff run. Where a row has several cases at a corner (strips,
 modes, seeds), the worst against its limit is given."""
-import csv
-import math
 import sys
 from pathlib import Path
+
+import crossings_table
+from crossings_table import TableError
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -37,25 +38,11 @@ ROWS = (
 )
 
 
-class TableError(Exception):
-    pass
-
-
 def read_values(lines):
-    reader = csv.DictReader(lines)
-    if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-        raise TableError("values.csv lacks its header row,where,value")
-    values = {}
-    for record in reader:
-        try:
-            value = float(record["value"])
-        except (TypeError, ValueError):
-            raise TableError(f"value {record['value']!r} of {record['row']} is not a number")
-        if not math.isfinite(value):
-            raise TableError(f"value of {record['row']} at {record['where']} is not finite")
-        corner = record["where"].split()[0]
-        values.setdefault(record["row"], {}).setdefault(corner, []).append(value)
-    return values
+    grouped = {}
+    for row, where, value in crossings_table.values(lines):
+        grouped.setdefault(row, {}).setdefault(where.split()[0], []).append(value)
+    return grouped
 
 
 def bounds(limit):

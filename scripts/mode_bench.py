@@ -2,11 +2,10 @@
 """Mode-change bench: a co-simulated transient asks the trimmed channel for physics mode and then
 for calibration mode again, and the channel's noise deck takes the settled baseline of each new
 code, with the code and mode on static drivers, as the channel bench does."""
-import os
 import sys
 from pathlib import Path
 
-from channel_bench import BenchError, deck, figures, simulate, trim_code
+from channel_bench import BenchError, deck, figures, print_figures, signoff_paths, simulate, trim_code
 
 ROOT = Path(__file__).resolve().parents[1]
 TRANSIENT = ROOT / "benches" / "mode.sp"
@@ -45,13 +44,10 @@ def excursion(high, low, final):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"mode_bench: {missing.args[0]} is not set", file=sys.stderr)
+    paths = signoff_paths("mode_bench")
+    if paths is None:
         return 2
+    header, netlist, folder = paths
     try:
         transient = figures(simulate("mode", deck(TRANSIENT, header, netlist), folder), TRANSIENT_FIGURES)
         check_sequence(transient)
@@ -73,8 +69,7 @@ def main():
     except (BenchError, OSError) as error:
         print(f"mode_bench: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

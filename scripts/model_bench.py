@@ -16,7 +16,7 @@ for variable in ("OPENBLAS_NUM_THREADS", "OMP_NUM_THREADS", "MKL_NUM_THREADS"):
 
 import numpy as np  # noqa: E402
 
-from channel_bench import BenchError, deck, figures, simulate  # noqa: E402
+from channel_bench import BenchError, deck, figures, print_figures, signoff_paths, simulate  # noqa: E402
 import model_params as mp  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -132,13 +132,10 @@ def write_comparison(path, model, transistor):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"model_bench: {missing.args[0]} is not set", file=sys.stderr)
+    paths = signoff_paths("model_bench")
+    if paths is None:
         return 2
+    header, netlist, folder = paths
     try:
         preamp_log = figures(simulate("model_preamp", deck(PREAMP, header, netlist), folder), PREAMP_FIGURES)
         charges = {mode: preamp_log[f"{mode}_charge_fc"] * 1e-15 for mode in MODES}
@@ -191,8 +188,7 @@ def main():
         "dac_step_mv": dac_step * 1e3, "dac_half_mv": dac_half * 1e3,
         "output_noise_mv": noise * 1e3, "preamp_noise_mv": noise_front * 1e3, "shaper_noise_mv": noise_back * 1e3,
     })
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

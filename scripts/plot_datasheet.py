@@ -89,37 +89,39 @@ def plot_pulses(folder, png):
     plt.close(figure)
 
 
+def small_axes():
+    figure, axis = pyplot().subplots(figsize=(4.2, 3.2), dpi=100)
+    return figure, axis
+
+
+def finish(figure, axis, png, xlabel, ylabel, title, size=8):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=size)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(png)
+    pyplot().close(figure)
+
+
 def plot_trim(path, png):
     code, values = read_pairs(path)
     level = values[:, 0] * 1e3
     if not np.all(np.diff(level) > 0):
         raise PlotError(f"{path}: the output does not rise with the code")
-    plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.2, 3.2), dpi=100)
+    figure, axis = small_axes()
     axis.plot(code, level, "o-", markersize=3)
-    axis.set_xlabel("trim code")
-    axis.set_ylabel("out at rest (mV)")
-    axis.set_title("trim transfer, tt, schematic", fontsize=9)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axis, png, "trim code", "out at rest (mV)", "trim transfer, tt, schematic", 9)
 
 
 def plot_enc(path, png):
     table = read_table(path, ("cdet_pf", "enc_fc"))
-    plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.2, 3.2), dpi=100)
+    figure, axis = small_axes()
     axis.plot(table["cdet_pf"], table["enc_fc"], "o-")
     axis.axhline(0.5, linestyle="--", color="grey", linewidth=1)
-    axis.set_xlabel("strip capacitance (pF)")
-    axis.set_ylabel("ENC (fC rms)")
     axis.set_ylim(0, 0.6)
-    axis.set_title("ENC, calibration mode, tt, extracted preamplifier", fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axis, png, "strip capacitance (pF)", "ENC (fC rms)",
+           "ENC, calibration mode, tt, extracted preamplifier")
 
 
 def plot_linearity(path, png):
@@ -130,33 +132,21 @@ def plot_linearity(path, png):
         raise PlotError(str(error))
     line = offset + slope * charges
     deviation = (peaks - line) / line * 100
-    plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.2, 3.2), dpi=100)
+    figure, axis = small_axes()
     axis.semilogx(charges, deviation, "o-", markersize=3)
     axis.axhline(1, linestyle="--", color="grey", linewidth=1)
     axis.axhline(-1, linestyle="--", color="grey", linewidth=1)
-    axis.set_xlabel("charge (pC)")
-    axis.set_ylabel("deviation from the line (%)")
-    axis.set_title("linearity, physics mode, 100 pF, tt, extracted", fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axis, png, "charge (pC)", "deviation from the line (%)",
+           "linearity, physics mode, 100 pF, tt, extracted")
 
 
 def plot_pileup(path, png):
     table = read_table(path, ("rate_hz", "shift_pct"))
-    plt = pyplot()
-    figure, axis = plt.subplots(figsize=(4.2, 3.2), dpi=100)
+    figure, axis = small_axes()
     axis.semilogx(table["rate_hz"] / 1e3, table["shift_pct"], "o-", markersize=3)
     axis.axhline(1, linestyle="--", color="grey", linewidth=1)
-    axis.set_xlabel("mean rate (kHz)")
-    axis.set_ylabel("mean peak shift (%)")
-    axis.set_title("pile-up, 4 fC, calibration mode, tt, model", fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(png)
-    plt.close(figure)
+    finish(figure, axis, png, "mean rate (kHz)", "mean peak shift (%)",
+           "pile-up, 4 fC, calibration mode, tt, model")
 
 
 def main(argv):
