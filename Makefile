@@ -2,7 +2,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/saprel.toml
 
-.PHONY: all build test channel plots signoff crossings clean deps flow
+.PHONY: all build test channel plots signoff characteristics crossings clean deps flow
 
 all: build
 
@@ -50,6 +50,10 @@ flow:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+
+# the datasheet's table of electrical characteristics, from the values of the last whole run
+characteristics:
+	$(PYTHON) scripts/characteristics.py build/signoff/saprel/spec/values.csv doc/characteristics.rst
 
 clean:
 	rm -rf build

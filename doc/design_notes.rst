@@ -235,6 +235,39 @@ Noise after a co-simulated transient
    mismatch warnings and does not keep the trimmed code. Fix: the channel bench is a command
    bench that runs the transient, then a second deck with the trimmed code on static drivers.
 
+Model
+-----
+
+Pole-zero network at 10 kHz
+   Symptom: the model's peak was 1.5 % high even when driven by the transistors' own pre and
+   shaper waveforms. Cause: the network's admittance is about 3 % below its lumped 10 kHz values at
+   3 to 30 MHz. Fix: Rpz, Cpz and R1 are fitted to an AC sweep from 10 kHz to 30 MHz.
+
+Shaper not first-order
+   Symptom: first-order and two-pole fits left the model 1 to 5 % high. Cause: the shaper's loop
+   gain is only about 2 in band, which gives a 3.5 % bump near 1.3 MHz. Fix: an amplifier with a
+   fitted gain-bandwidth around Rs and Cs, fitted to the AC transimpedance up to 10 MHz.
+
+Model bench on every core
+   Symptom: 3.5 minutes a corner with 12 minutes of CPU. Cause: numpy's linear algebra started a
+   thread on every core, and the fits ran to a very tight tolerance. Fix: one thread, a simplex
+   size tolerance and closed-form line fits (57 s under signoff).
+
+Unknown code in the model
+   Symptom: every trim trial of the model gave nan. Cause: the DAC model returns nan for an
+   unknown code, and trim_sar's code is unknown before its first reset. Fix: the sweep's
+   testbench holds reset from time zero.
+
+Cancellation in the pulse response
+   Symptom: a known-answer test of the parameter fit was off by 2.4 %. Cause: the trapezoid
+   response lost digits with a long time constant well after the pulse. Fix: it is evaluated at
+   the pulse's end and decayed from there.
+
+Sweep paths
+   Symptom: the first make model-sweeps found no compiled model and wrote "not run" into its
+   table. Cause: relative paths met vvp's own working folder. Fix: the output folder is resolved
+   first.
+
 Logic and flow
 --------------
 
