@@ -143,8 +143,8 @@ xcfp16 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp17 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp18 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50 $ rf/40 with the 160 unit-equivalents of cf_phys
-xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3 $ rf/40 with the 160 unit-equivalents of cf_phys, 4.6 % longer to follow cpz, which matches the drawn wiring on cf
+xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3
 
 * physics compensation, bottom plate switched to vdd; a weak pull-up holds the plate at vdd in calibration
 * the plate stays at vdd in both modes, so a mode change moves no charge through the 62 pf
@@ -165,11 +165,30 @@ xdcn pmc pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8
 xswc ccb pmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
 xpuc ccb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so cc leaves pre alone above 10 khz
 
-* calibration clamp
-xrcl pre clg vss sky130_fd_pr__res_high_po w=0.35 l=64 $ 70 kohm at 2.5 ua lifts the clamp gate 0.17 v above pre
-xclb clg pb vdd vdd sky130_fd_pr__pfet_01v8 w=26.67 l=1 nf=3 ad=5.156 as=5.156 pd=36.72 ps=36.72 $ 2.5 ua, small so its output resistance does not load pre at ff, 70 c
-xcls cls pm fb vddin sky130_fd_pr__pfet_01v8_lvt w=50 l=0.35 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ opens the clamp in physics mode
-xclm pre clg cls cls sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ lvt clamp, l=1 keeps its leakage at rest under 0.1 na at ff, 70 c
+* fold limit
+* xfl takes over the input devices' current from vddin when a shower cuts them off, so fold stays
+* up, the boost stays in range and vddin carries the same current; xrfl keeps it 0.25 v below
+* conduction at rest, where its conductance at fold would cost open-loop gain
+xrfl cg gfl vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm at 2.4 ua
+xflb gfl ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 ua
+xfl vddin gfl fold vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ up to 3 ma once cg rises 0.4 v
+
+* overload path between in and pre, gates on fixed levels from an input replica
+xorep ovd ovg vddin vddin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 11 ua, the input devices' density and finger
+xrorp ovd ovg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ reverse threshold 0.3 v above in
+xrorn ovg ovs vss sky130_fd_pr__res_high_po w=0.35 l=30 $ forward threshold 0.3 v below in
+xovsk ovs ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua
+xonb gon pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ 10 ua
+xonr gon gon ovs vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 times xon, so xon passes a few pa at rest
+xopr gop gop ovd vddin sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 128 times xop
+xopk gop ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua
+xons gonx pm gon vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both paths parked off in physics mode
+xonk gonx pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopsn gopx cal gop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xopsp gopx pm gop vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xoph gopx cal vddin vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ forward, 10 pc in about 200 ns at ss, 0 c; a stronger path drains in faster than the loop follows at ff, 70 c
+xop pre gopx fb vddin sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reverse, long so it passes under 0.1 na at ff, 70 c
 
 xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
 .ends

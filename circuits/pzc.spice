@@ -26,6 +26,7 @@ xcpz1 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcpz2 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcpz3 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcpz4 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcpz5 pre zero sky130_fd_pr__cap_mim_m3_1 w=4.4 l=4.4 $ the drawn feedback wiring, about 40 fF across cf
 
 * r1, 3 units
 xr1a zero r1a vss sky130_fd_pr__res_high_po w=0.35 l=50

@@ -659,19 +659,35 @@ def preamp(layout):
     add(R, feedback_array(layout, 7.8, 22), pre="pre", fpa="fpa", fb="fb", vss="vss")  # xcf0..3 7.8, xcfp0..19 22
     group(R, member(load_caps(layout, 25, 30, 32), pre="pre", cg="cg", vss="vss", pc="pc", vdd="vdd"),  # xcpre 25, xccg 30, xcpc 32
           member(res_high_po(layout, 0.35, 50, 20), r0="fb", r1="pre", b="vss"),  # xrf0..19
-          member(res_high_po(layout, 0.35, 50), r0="fpa", r1="pre", b="vss"),  # xrfp0
-          member(res_high_po(layout, 0.35, 50), r0="fpa", r1="pre", b="vss"),  # xrfp1
-          member(res_high_po(layout, 0.35, 64), r0="pre", r1="clg", b="vss"),  # xrcl
+          member(res_high_po(layout, 0.35, 52.3), r0="fpa", r1="pre", b="vss"),  # xrfp0
+          member(res_high_po(layout, 0.35, 52.3), r0="fpa", r1="pre", b="vss"),  # xrfp1
           member(res_high_po(layout, 0.35, 30), r0="vddin", r1="icr", b="vss"),  # xricb
           member(res_high_po(layout, 0.35, 16), r0="vdd", r1="vlr", b="vss"),  # xrlr
-          member(mos(layout, PFET_LVT, 10, 1), dA="pre", gA="clg", s="cls", b="cls"),  # xclm, own well
-          member(mos(layout, PFET_LVT, 50, 0.35, 5), dA="cls", gA="pm", s="fb", b="vddin"),  # xcls
-          member(mos(layout, PFET, 26.67, 1, 3), dA="clg", gA="pb", s="vdd", b="vdd"),  # xclb
           member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vdd", b="vdd"),  # xswc
           member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vdd", b="vdd"),  # xdcp
           member(mos(layout, NFET, 4, 0.15), dA="pmc", gA="pm", s="vss", b="vss"),  # xdcn
           member(mos(layout, PFET, 0.42, 8), dA="ccb", gA="pm", s="vdd", b="vdd"))  # xpuc
     add(R, mos(layout, PFET, 800, 0.5, 80, fingers=160, rail=0.6), dA="pre", gA="pc", s="pl", b="vdd")  # xldc0..1
+
+    # overload path and its replica, fold limit
+    group(R, member(res_high_po(layout, 0.35, 30), r0="ovd", r1="ovg", b="vss"),  # xrorp
+          member(res_high_po(layout, 0.35, 30), r0="ovg", r1="ovs", b="vss"),  # xrorn
+          member(res_high_po(layout, 0.35, 100), r0="cg", r1="gfl", b="vss"),  # xrfl
+          member(mos(layout, NFET, 4, 1), dA="fb", gA="gonx", s="pre", b="vss"),  # xon
+          member(mos(layout, PFET, 1, 2), dA="pre", gA="gopx", s="fb", b="vddin"),  # xop
+          member(mos(layout, NFET, 1, 2.5), dA="gfl", gA="ib", s="vss", b="vss"))  # xflb
+    group(R, member(mos(layout, PFET, 106.67, 1, 11), dA="gon", gA="pb", s="vdd", b="vdd"),  # xonb
+          member(mos(layout, NFET, 80, 0.5, 8), dA="gon", gA="gon", s="ovs", b="vss"),  # xonr
+          member(mos(layout, PFET_LVT, 20, 0.5, 2), dA="ovd", gA="ovg", s="vddin", b="vddin"),  # xorep
+          member(mos(layout, PFET, 16, 0.5, 2), dA="gop", gA="gop", s="ovd", b="vddin"),  # xopr
+          member(mos(layout, NFET, 4, 1), dA="ovs", gA="ib", s="vss", b="vss"),  # xovsk
+          member(mos(layout, NFET, 0.5, 2.5), dA="gop", gA="ib", s="vss", b="vss"),  # xopk
+          member(mos(layout, PFET, 2, 0.15), dA="gonx", gA="pm", s="gon", b="vdd"),  # xons
+          member(mos(layout, NFET, 1, 0.15), dA="gonx", gA="pm", s="vss", b="vss"),  # xonk
+          member(mos(layout, NFET, 1, 0.15), dA="gopx", gA="cal", s="gop", b="vss"),  # xopsn
+          member(mos(layout, PFET, 2, 0.15), dA="gopx", gA="pm", s="gop", b="vddin"),  # xopsp
+          member(mos(layout, PFET, 2, 0.15), dA="gopx", gA="cal", s="vddin", b="vddin"))  # xoph
+    add(R, mos(layout, NFET, 60, 0.15, 6), dA="vddin", gA="gfl", s="fold", b="vss")  # xfl
 
     # input device and its cascode
     group(R, member(mos(layout, PFET, 800, 0.15, 80, shields=True, row_space=APART_SPACE),
