@@ -63,6 +63,14 @@ xrb10 b9 b10 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrb11 b10 b11 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xrb12 b11 vbl vss sky130_fd_pr__res_high_po w=0.35 l=100
 
+* vbl filter
+* the capacitors sit at the middle of the rs copy, so they carry no dc and k stays 12/23. with about
+* 500 kohm at b6 they add a pole near 3 us, which keeps the kicks that other channels put on the
+* shared vbl line out of vref and still settles nine times over between power-up and reset release
+xcvbl1 b6 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31 $ 2 pf unit, three for 6 pf
+xcvbl2 b6 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+xcvbl3 b6 vss sky130_fd_pr__cap_mim_m3_1 w=31 l=31
+
 * vref filter, about 1.6 us with the divider
 xcf1 vref vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcf2 vref vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
