@@ -173,13 +173,16 @@ xrfl cg gfl vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm at 2.4 ua
 xflb gfl ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 ua
 xfl vddin gfl fold vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ up to 3 ma once cg rises 0.4 v
 
-* overload path between in and pre, gates on fixed levels from an input replica
+* overload path between in and pre, gates on fixed levels from replicas
+* the forward path turns on when pre falls below 0.6 v, a level above vss rather than below in, so
+* it drains in at about the same rate at every corner; referred to in it was fourteen times
+* stronger at ff, 70 c than at ss, 0 c and drained in faster than the loop follows
 xorep ovd ovg vddin vddin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 11 ua, the input devices' density and finger
 xrorp ovd ovg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ reverse threshold 0.3 v above in
-xrorn ovg ovs vss sky130_fd_pr__res_high_po w=0.35 l=30 $ forward threshold 0.3 v below in
-xovsk ovs ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 20 ua
+xovsk ovg ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
+xrovs ovs vss vss sky130_fd_pr__res_high_po w=0.35 l=59 $ forward threshold, 60 kohm at 10 ua
 xonb gon pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ 10 ua
-xonr gon gon ovs vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 40 times xon, so xon passes a few pa at rest
+xonr gon gon ovs vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ replica of xon at 16 times its width over length
 xopr gop gop ovd vddin sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 128 times xop
 xopk gop ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua
 xons gonx pm gon vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both paths parked off in physics mode
@@ -187,7 +190,7 @@ xonk gonx pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xopsn gopx cal gop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopsp gopx pm gop vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoph gopx cal vddin vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ forward, 10 pc in about 200 ns at ss, 0 c; a stronger path drains in faster than the loop follows at ff, 70 c
+xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ forward, 10 pc in about 100 ns with pre near its floor
 xop pre gopx fb vddin sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reverse, long so it passes under 0.1 na at ff, 70 c
 
 xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
