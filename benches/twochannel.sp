@@ -1,7 +1,7 @@
 Saprel two channels on one supply: a 10 pC shower in channel A seen in channel B, 100 pF, both modes
 .include lib/sensor.spice
 .include ../circuits/saprel.spice
-.param cdet=100p phys=0 vbl=0.4 shower=10p probe=0 tpulse=200n
+.param cdet=100p phys=0 vbl=0.4 shower=10p probe=0 tpulse=200n rwire=0.1 lwire=1n
 .option num_threads=1
 .save v(out_b) v(vddin) v(vss)
 
@@ -16,10 +16,10 @@ vsupplyin supplyin 0 {vdd}
 rsupplyin supplyin vddin_board 0.1
 cdecouple vddin_board decouple_esr 1u $ x7r 0603 at the pad
 rdecouple decouple_esr 0 10m
-rbondin vddin_board vddin_wire 0.1
-lbondin vddin_wire vddin 1n
-rbondss 0 vss_wire 0.1
-lbondss vss_wire vss 1n
+rbondin vddin_board vddin_wire {rwire}
+lbondin vddin_wire vddin {lwire}
+rbondss 0 vss_wire {rwire}
+lbondss vss_wire vss {lwire}
 
 * static mode and trim drivers, a 1 kohm resistor per pin
 vphys phys_source 0 {phys*vdd}

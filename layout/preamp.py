@@ -675,8 +675,8 @@ def preamp(layout):
           member(res_high_po(layout, 0.35, 100), r0="cg", r1="gfl", b="vss"),  # xrfl
           member(mos(layout, NFET, 10, 1), dA="fb", gA="gonx", s="pre", b="vss"),  # xon
           member(mos(layout, PFET, 1, 2), dA="pre", gA="gopx", s="fb", b="vddin"),  # xop
-          member(mos(layout, NFET, 1, 2.5), dA="gfl", gA="ib", s="vss", b="vss"))  # xflb
-    group(R, member(mos(layout, PFET, 106.67, 1, 11), dA="gon", gA="pb", s="vdd", b="vdd"),  # xonb
+          member(mos(layout, NFET, 1, 2.5), dA="gfl", gA="ib", s="vss", b="vss"),  # xflb
+          member(mos(layout, PFET, 106.67, 1, 11), dA="gon", gA="pb", s="vdd", b="vdd"),  # xonb
           member(mos(layout, NFET, 80, 0.5, 8), dA="gon", gA="gon", s="ovs", b="vss"),  # xonr
           member(mos(layout, PFET_LVT, 20, 0.5, 2), dA="ovd", gA="ovg", s="vddin", b="vddin"),  # xorep
           member(mos(layout, PFET, 16, 0.5, 2), dA="gop", gA="gop", s="ovd", b="vddin"),  # xopr
