@@ -111,10 +111,64 @@ Calibration clamp
    3. A floor on pre near the cascode's saturation edge, with either clamp: better at ff_hot,
       worse at ss_cold (31 %).
 
-   The row stays open in the pending list.
+   The clamp was replaced by the overload path of the next entries.
+
+Preamplifier out of its loop on overload
+   Symptom: the first clamp leaves 22 and 34 % at 700 ns after 10 pC in calibration mode at
+   ss_cold (10 and 100 pF) and 23 and 15 % at ff_hot, on the extracted preamplifier. Saved
+   internal nodes at ss_cold, 100 pF: pre falls to 0.084 V and fold to 0.070 V, the fold boost
+   drives cg to 1.620 V, the supply, so xcas is a closed switch; 700 ns after the pulse in is
+   still 34 mV above its rest level and pre sits at 0.14 V. At 10 pF pre falls to 0.044 V and
+   fold to 0.031 V. At ff_hot, 10 pF, the clamp drains in to 43 mV below its rest level while the
+   boosts recover; pre then rises to 1.98 V with pc at 0 V and ccb at 2.30 V, above vdd, and in is
+   still 13 mV low at 700 ns, refilled through Rf alone (at 100 pF: pre 1.96 V, pc 0.002 V, ccb
+   2.28 V, in 10 mV low). Cause: the clamp engages, but the amplifier has left its loop, the
+   boost outputs sit at the rails and the clamp acts on a node that nothing controls. Fix: the
+   overload scheme below. Figures from development runs of the recovery deck with internal nodes
+   saved, on the extraction of the first cut.
+
+Overload scheme, attempt 1: replica-referenced path alone
+   Symptom: 2.6 and 1.8 % at ss_cold, 17.7 and 0.14 % at ff_hot (10 and 100 pF, schematic). Cause:
+   an NMOS from in to pre, gate 0.4 V below a replica of in, and a PMOS the other way, leak only
+   picoamperes at rest and drain in, but the folding node still collapses when the input devices
+   cut off; at 10 pF in was drained below rest before the amplifier recovered, and pre rose to
+   1.93 V with pc at 0 V. Fix: a limit on the folding node.
+
+Overload scheme, attempt 2: fold limit on cg
+   Symptom: 0.0006 and 1.6 % at ss_cold, 0.018 and 3.1 % at ff_hot, fold held at its rest level,
+   cg below 1.3 V, ccb at vdd, but the fitted decay at 100 pF 14 to 25 % longer than at 10 pF.
+   Cause: xfl, an NMOS from vddin to fold with its gate on cg, carried 130 to 380 uA at rest, and
+   its conductance at fold took the open-loop gain down by an order. Fix: xfl behind a 0.25 V
+   shift (xrfl, 2.4 uA), which leaves it 0.3 to 3.5 uA at rest.
+
+Overload scheme, attempt 3: path strength over corners
+   Symptom: with the shifted fold limit and the forward threshold 0.3 V below in, the path's width
+   had a window of 4 to 6 um on the schematic; on the extraction 6 um left 13 % at tt and 20 % at
+   ff_hot (100 pF), and 4 um left 1.7 % at ss_cold, 100 pF. Cause: the gate follows in, which is
+   1.66 V at ff_hot and 0.99 V at ss_cold, while pre's floor is near 0.25 V at both, so the path
+   was about fourteen times stronger at ff_hot and drained in faster than the loop follows; at
+   ss_cold the drain took 200 ns and the release of the feedback charge at its end left a shaped
+   tail at 700 ns. Fix: the forward threshold at 0.6 V above vss (xrovs, 60 kOhm at 10 uA, and the
+   replica xonr), so that the path drains at about one rate at every corner, and a width of 10 um:
+   0.06 and 0.17 % at tt, 0.25 and 0.45 % at ss_cold, 0.19 and 0.14 % at ff_hot on the
+   extraction, in development runs; widths of 6 and 8 um also stay under 1 %. The reverse path
+   keeps its threshold 0.3 V above in, where its leakage at ff_hot is 19 pA.
+
+Physics decay after the Cpz trim
+   Symptom: recovery_phys at tt, 100 pF rose from 0.04 to 1.01 % on the extraction. Cause: Cpz was
+   raised by 8.5 % to match the drawn wiring across Cf, which the 20 pF physics feedback hardly
+   has. Fix: the physics resistor lengthened with it (xrfp at 52.3 um).
 
 Trim
 ----
+
+Baseline target kicked by a neighbour
+   Symptom: a 10 pC physics pulse in one channel moved a quiet neighbour on the same vbl by
+   +2.9 mV, 44 fC at tt (two-channel bench, schematic). Cause: the aggressor's output drives its
+   comparator's input pair out of balance, the tail rises about 0.4 V and the input device's
+   gate capacitance pushes about 18 uA through the 12 kOhm filter onto the shared vbl line; the
+   neighbour's baseline-reference divider carries the kick to vref. Fix: 6 pF at the middle of the
+   divider's Rs copy, which adds a 3 us pole without changing k (9.9 fC at tt).
 
 DAC bias too slow to start
    Symptom: the trimmed baseline drifted by 50 mV during the search. Cause: the 8 pF of unit
@@ -201,9 +255,12 @@ Input cascode gate bypass at ss_cold
    transmission gate (0.65 mV).
 
 Decay longer than Rpz Cpz
-   Symptom: the fitted decay of pre is 5.9 % longer than Rpz Cpz on the schematic and 13 to 16 %
-   on the extraction. Cause: the clamp adds about 30 fF across Cf, and the layout adds about 40 fF
-   between fb and pre and fpa. Not fixed; it bears on recovery_cal.
+   Symptom: the fitted decay of pre was 5.9 % longer than Rpz Cpz on the schematic and 13 to 16 %
+   on the extraction. Cause: the clamp added about 30 fF across Cf, and the layout adds about 40
+   fF between fb and pre and fpa. Fix: the clamp is gone, and a fifth Cpz unit of 4.4 um matches
+   the wiring. Because the wiring does not follow the capacitor corners and Cpz's small unit
+   follows them more than the 7.8 um ones, the match spreads by about 3 % over the corners, so
+   pz_decay_match stays a stretch row.
 
 Layout
 ------
