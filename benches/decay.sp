@@ -25,73 +25,51 @@ echo "cpz_pf = $&cpz_pf"
 echo "rpz_cpz_ns = $&rpz_cpz_ns"
 set reference = "$&rpz_cpz_ns"
 
-* decay of pre, a straight line fitted to its logarithm from 150 ns to 1.65 us after the pulse
-* (samples 700 to 3700 of the 0.5 ns grid); 20 fC keeps pre within 40 mV, far from the clamp,
-* and a fit off by more than 1 % rms voids the figure
-* overload path at rest, calibration mode, 100 pF
+* overload path at rest, calibration mode
 op
 let leakage = 1e12 * (abs(@m.xdut.xpreamp.xon.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xpreamp.xop.msky130_fd_pr__pfet_01v8[id]))
 echo "overload_leakage_pa = $&leakage"
 
+* decay of pre, a straight line fitted to its logarithm from 150 ns to 1.65 us after the pulse
+* (samples 700 to 3700 of the 0.5 ns grid); 20 fC in calibration and 0.8 pC in physics mode keep
+* pre within 40 mV, far from the overload path, and a fit off by more than 1 % rms voids the figure
 set worst = 0
 set bad_fit = 0
-foreach c 10p 100p
-  alterparam cdet = $c
-  alterparam phys = 0
-  alterparam q = 20f
-  reset
-  tran 0.5n 1.9u 0 1n
-  meas tran base find v(xdut.pre) at=190n
-  set baseline = "$&base"
-  linearize v(xdut.pre)
-  let t = time[700,3700]
-  let y = ln($baseline - v(xdut.pre)[700,3700])
-  let tm = mean(t)
-  let ym = mean(y)
-  let slope = mean((t - tm) * (y - ym)) / mean((t - tm) * (t - tm))
-  let decay = -1e9 / slope
-  let fit = ym + slope * (t - tm)
-  let residual = 100 * sqrt(mean((y - fit) * (y - fit)))
-  let mismatch = 100 * (decay - $reference) / $reference
-  echo "decay_{$c}_ns = $&decay"
-  echo "fit_residual_{$c}_pct = $&residual"
-  echo "pz_mismatch_{$c}_pct = $&mismatch"
-  if residual > 1
-    set bad_fit = 1
+foreach state 0 1
+  alterparam phys = $state
+  if $state = 1
+    set mode = phys
+    alterparam q = 0.8p
+  else
+    set mode = cal
+    alterparam q = 20f
   end
-  if abs(mismatch) > $worst
-    let worst_abs = abs(mismatch)
-    set worst = "$&worst_abs"
-  end
-end
-* physics decay, 0.8 pc keeps pre within 40 mv as 20 fc does in calibration
-foreach c 10p 100p
-  alterparam cdet = $c
-  alterparam phys = 1
-  alterparam q = 0.8p
-  reset
-  tran 0.5n 1.9u 0 1n
-  meas tran base find v(xdut.pre) at=190n
-  set baseline = "$&base"
-  linearize v(xdut.pre)
-  let t = time[700,3700]
-  let y = ln($baseline - v(xdut.pre)[700,3700])
-  let tm = mean(t)
-  let ym = mean(y)
-  let slope = mean((t - tm) * (y - ym)) / mean((t - tm) * (t - tm))
-  let decay = -1e9 / slope
-  let fit = ym + slope * (t - tm)
-  let residual = 100 * sqrt(mean((y - fit) * (y - fit)))
-  let mismatch = 100 * (decay - $reference) / $reference
-  echo "decay_phys_{$c}_ns = $&decay"
-  echo "fit_residual_phys_{$c}_pct = $&residual"
-  echo "pz_mismatch_phys_{$c}_pct = $&mismatch"
-  if residual > 1
-    set bad_fit = 1
-  end
-  if abs(mismatch) > $worst
-    let worst_abs = abs(mismatch)
-    set worst = "$&worst_abs"
+  foreach c 10p 100p
+    alterparam cdet = $c
+    reset
+    tran 0.5n 1.9u 0 1n
+    meas tran base find v(xdut.pre) at=190n
+    set baseline = "$&base"
+    linearize v(xdut.pre)
+    let t = time[700,3700]
+    let y = ln($baseline - v(xdut.pre)[700,3700])
+    let tm = mean(t)
+    let ym = mean(y)
+    let slope = mean((t - tm) * (y - ym)) / mean((t - tm) * (t - tm))
+    let decay = -1e9 / slope
+    let fit = ym + slope * (t - tm)
+    let residual = 100 * sqrt(mean((y - fit) * (y - fit)))
+    let mismatch = 100 * (decay - $reference) / $reference
+    echo "decay_{$mode}_{$c}_ns = $&decay"
+    echo "fit_residual_{$mode}_{$c}_pct = $&residual"
+    echo "pz_mismatch_{$mode}_{$c}_pct = $&mismatch"
+    if residual > 1
+      set bad_fit = 1
+    end
+    if abs(mismatch) > $worst
+      let worst_abs = abs(mismatch)
+      set worst = "$&worst_abs"
+    end
   end
 end
 if $bad_fit = 0

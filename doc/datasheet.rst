@@ -26,9 +26,17 @@ In physics mode the in-side switch xswi adds Cf_phys (twenty 1 pF units) and its
 switch ties the bottom plate of a 62 pF compensation capacitor Cc on pre to vdd, so that the loop
 keeps its phase margin at 10 pF. In calibration mode that plate is held at vdd only through a
 weak pull-up, so Cc leaves pre alone above 10 kHz and no charge moves through it at a mode
-change. In calibration mode a clamp across the feedback conducts once pre has swung by a few
-hundred millivolts, so that a 10 pC shower does not leave the preamplifier saturated for the
-whole of the 1 MOhm decay.
+change.
+
+In calibration mode a 10 pC shower is far beyond the 0.5 pF feedback, and an overload path keeps
+the preamplifier inside its loop. An NMOS from in to pre conducts once pre falls below 0.6 V, and a
+long PMOS the other way conducts once pre rises 0.3 V above in. Their gates sit on fixed levels
+from replicas of the path device and of the input branch, so their capacitance is not across Cf,
+and at rest they pass picoamperes. A fold limit takes the input devices' current from vddin once
+they are cut off, so the folding node stays up, the boost amplifiers stay within their range and
+vddin carries nearly the same current through a shower. In physics mode both overload devices are
+parked off. After 10 pC in calibration mode the output is back within 1 % of its peak 0.4 to
+0.75 us after the pulse (the dead time).
 
 The shaper's reference vref comes from baseline_ref, a replica of the preamplifier's input branch
 followed by a divider made of scaled copies of the pole-zero and shaper resistors. The output
@@ -37,8 +45,8 @@ removes mismatch and leakage. The DAC steps the output by 4 mV a code, around a 
 and a half-LSB cell is on during the search so that the trimmed baseline lies within half a step
 of vbl.
 
-The drawn preamplifier (``layout/preamp.py``, 384.1 by 405.1 um, 155,600 um2) contains the
-amplifier with its feedback array, switches, clamp and compensation. Cf's four units sit in the
+The drawn preamplifier (``layout/preamp.py``, 386.6 by 548.3 um, 212,000 um2) contains the
+amplifier with its feedback array, switches, overload path and compensation. Cf's four units sit in the
 middle of the Cf_phys array inside a ring of dummies, every matched pair is interdigitated or in
 common centroid, and the input device's fingers form one array with dummies at both ends. Its
 large bias filters (``preamp_filter``) stay a schematic cell.
@@ -148,11 +156,11 @@ Modes and sequences
      - power-up and mode change, the strip charges in about 3 us at 100 pF
    * - 0
      - 0
-     - calibration (0.5 pF, 1 MOhm), clamp armed
+     - calibration (0.5 pF, 1 MOhm), overload path armed
      - single MIPs
    * - 0
      - 1
-     - physics, clamp off
+     - physics, overload path off
      - showers up to 10 pC
 
 Under reset settle is high, the code is 16 and phys is 0. At the first falling clock edge after

@@ -2,13 +2,13 @@
 
 Saprel is a one-channel readout front end for DC-coupled silicon strips of 10 to 100 pF, delivered as SKY130 IP at 1.8 V. A folded-cascode charge-sensitive preamplifier integrates the strip current on a feedback capacitor that switches between a calibration gain (0.5 pF, 1 MOhm) and a physics gain (20.5 pF, 24.7 kOhm). A pole-zero network cancels the 500 ns preamplifier decay and forms the differentiator of a first-order CR-RC shaper of about 65 ns, whose integrator drives the output through a Miller-compensated class-A buffer into a 2 pF sampling load. At power-up a 5-bit successive-approximation search, clocked at 1 MHz, sets a current DAC at the shaper's summing node until a latched comparator finds the output at the baseline target.
 
-The shaper is referenced to a replica of the preamplifier's input branch, so the output baseline does not follow supply, process or temperature, and the trim only removes mismatch and leakage. In calibration mode a clamp across the feedback drains a 10 pC shower.
+The shaper is referenced to a replica of the preamplifier's input branch, so the output baseline does not follow supply, process or temperature, and the trim only removes mismatch and leakage. In calibration mode an overload path between in and pre, on fixed replica levels, and a limit on the folding node keep the preamplifier inside its loop through a 10 pC shower.
 
 ```
                          phys, settle                                vbl (baseline target)
                              |                                        |           |
  strip --+-- in --[    preamp     ]-- pre --[ pzc ]-- sum --[ shaper ]-+-[ buffer ]-+-- out --> 2 pF
-         |        Cf, Rf, clamp, Cc                    |    Rs || Cs   |           |
+         |        Cf, Rf, overload, Cc                 |    Rs || Cs   |           |
       sensor                                           |      ^ vref   |      [ comparator ]<-- latch_clk
       model                                            |  [ baseline_ref ]<-- vbl   | dec
                                                        +<-- [ trim_dac ]<-- code[4:0], half --[ trim_sar ]<-- clk, rst_n, phys_request
