@@ -35,8 +35,8 @@ from replicas of the path device and of the input branch, so their capacitance i
 and at rest they pass picoamperes. A fold limit takes the input devices' current from vddin once
 they are cut off, so the folding node stays up, the boost amplifiers stay within their range and
 vddin carries nearly the same current through a shower. In physics mode both overload devices are
-parked off. After 10 pC in calibration mode the output is back within 1 % of its peak 0.4 to
-0.75 us after the pulse (the dead time).
+parked off. After 10 pC in calibration mode the output is back within 1 % of its peak 0.39 to
+0.62 us after the pulse (the dead time, 10 and 100 pF over the three corners).
 
 The shaper's reference vref comes from baseline_ref, a replica of the preamplifier's input branch
 followed by a divider made of scaled copies of the pole-zero and shaper resistors. The output
@@ -239,13 +239,21 @@ of millivolts from its level when the search starts. A white noise density on vd
 and 1.51 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is
 why vddin must stay below 0.6 nV per root Hz.
 
+Channels on one chip may share vddin and vss only through at most 0.01 Ohm and 0.1 nH. With that
+shared impedance a 10 pC shower in one channel puts 1.5 to 2.0 fC on a quiet neighbour in
+calibration mode and 4.7 to 7.1 fC in physics mode, and with 0.1 Ohm and 1 nH 4.8 to 5.9 fC and 9.3
+to 10.1 fC (two-channel bench, 100 pF strips, vdd and vbl shared; the smaller impedance from
+development runs of the same bench at the three corners). A 6 pF capacitor inside the baseline
+reference keeps a neighbour's kicks on the shared vbl line out of vref.
+
 Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
-signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit 43a4162 (the run of
-f68cf56 gave the same figures), with the preamplifier simulated from its extracted layout (capacitance only) and every other block from its schematic.
+signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit fe91df7, with the
+preamplifier simulated from its extracted layout (capacitance only) and every other block from its
+schematic.
 In the Source column, extracted means the channel with the extracted preamplifier and the other
 blocks as schematics, and schematic means a bench without the preamplifier. Model figures come
 from the model bench of the same run, whose parameters are block simulations at the same corner.
@@ -265,7 +273,7 @@ trim_sar is simulated in Icarus around the real-number models of the DAC and the
 self-checking testbench: starting offsets across the DAC's range and beyond it in quarter steps at
 five comparator offsets, all 32 decision sequences, reset at every stage of a search, a stopped
 clock, and mode requests at every clock of a search and of a previous change. In the run of
-43a4162 it made 89,701 checks with no failure, and the reset test left none of its outputs
+fe91df7 it made 89,701 checks with no failure, and the reset test left none of its outputs
 unknown in 83 checks. The stock OpenROAD flow for sky130hd places and routes it (about 90 cells
 on a 60 by 60 um die) with no detailed-route violation. With a 5 % derate, each corner timed with
 its own Liberty, the worst setup slack is 19.3 ns at slow and 19.8 ns at fast, and the worst hold
@@ -296,9 +304,11 @@ tt parameters).
 
 The long sweeps are recorded in the generated tables of the model sweeps and of ENC against strip
 capacitance, with their misses. On the model with the tt parameters, the mean sampled peak of
-4 fC arrivals at 100 pF moves by 1 % at a mean rate of 47 kHz, and 1000 power-up searches over
-drawn offsets and noise end at most 4.8 mV from vbl. On the transistors at tt, the ENC is 0.24,
-0.27, 0.33 and 0.39 fC at 10, 33, 68 and 100 pF.
+4 fC arrivals at 100 pF moves by 1 % at a mean rate of 50 kHz, and 1000 power-up searches over
+drawn offsets and noise end at most 5.6 mV from vbl (sigma 1.7 mV), over the trim row's 5 mV,
+because the model decides without the comparator's input filter and so more noisily than the
+transistors. On the transistors at tt, the ENC is 0.22,
+0.25, 0.31 and 0.38 fC at 10, 33, 68 and 100 pF.
 
 What the 1.8 V supply changed
 -----------------------------
@@ -335,8 +345,8 @@ the folding sink, the cascode and the load. At 1.8 V the folding node is held at
 carry 0.1 V of degeneration, the cascode is a low-threshold NMOS, the load source is held only
 0.12 V below vdd by its own boost, and no follower sits between the core node and its loads. The
 measured prototype (LumiCal readout architecture and design, the front-end measurements)
-reported 0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.35 to
-0.45 fC at 100 pF and its power is 8.68 mW.
+reported 0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.34 to
+0.45 fC at 100 pF and its power is 8.72 mW.
 
 Open items
 ----------
@@ -351,19 +361,21 @@ stretch row.
    * - Item
      - Figure
      - Reason
-   * - recovery after 10 pC in calibration mode
-     - 0.27 and 2.9 % at tt, 22.4 and 34.2 % at ss_cold, 22.7 and 14.6 % at ff_hot, at 10 and 100 pF (limit 1 %)
-     - The clamp engages too late at ss_cold, where pre reaches its floor first, and the decay of
-       pre is 13 to 15 % longer than Rpz Cpz on the extraction. Three clamp designs are recorded
-       in the design notes. The row is held until the whole specification is built.
+   * - quiet neighbour after 10 pC, shared vddin and vss wires of 0.1 Ohm and 1 nH
+     - 4.8 to 5.9 fC in calibration mode (limit 2), 9.3 to 10.1 fC in physics mode (limit 10)
+     - The input devices are cut off for the tens of nanoseconds before the fold limit takes their
+       current over, and the signal current returns through the shared vss wire. With 0.01 Ohm and
+       0.1 nH both rows hold.
    * - peaking time within 10 % of 70 ns (stretch)
      - up to 57, 76 and 47 % off at tt, ss_cold and ff_hot (111, 124 and 104 ns at 100 pF)
      - The buffer's 1 pF Miller capacitor and 1.3 pF at pre, kept for noise and for the phase
        margin at 10 pF, lengthen the pulse. A 2-bit setting of the shaping constants, chosen at
        power-up, would be needed to hold it at every corner.
    * - decay of pre against Rpz Cpz (stretch)
-     - 13 to 15 % longer
-     - The clamp adds about 30 fF across Cf, and the layout about 40 fF between fb and pre and fpa.
+     - 1.2 to 3.0 % over both modes, 10 and 100 pF
+     - Cpz has a fifth unit for the drawn wiring across Cf, which does not follow the capacitor
+       corners, while the small unit follows them more than the 7.8 um ones. Drawing Cpz and Rpz
+       in the feedback array, so that their wiring matches, is the remaining step.
    * - noise share of the input device
      - 25 % of the output noise power at ff_hot
      - The aim of 40 % is not reached. The folding sinks, the pole-zero and shaper resistors and

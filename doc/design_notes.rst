@@ -149,10 +149,11 @@ Overload scheme, attempt 3: path strength over corners
    was about fourteen times stronger at ff_hot and drained in faster than the loop follows; at
    ss_cold the drain took 200 ns and the release of the feedback charge at its end left a shaped
    tail at 700 ns. Fix: the forward threshold at 0.6 V above vss (xrovs, 60 kOhm at 10 uA, and the
-   replica xonr), so that the path drains at about one rate at every corner, and a width of 10 um:
-   0.06 and 0.17 % at tt, 0.25 and 0.45 % at ss_cold, 0.19 and 0.14 % at ff_hot on the
-   extraction, in development runs; widths of 6 and 8 um also stay under 1 %. The reverse path
-   keeps its threshold 0.3 V above in, where its leakage at ff_hot is 19 pA.
+   replica xonr), so that the path drains at about one rate at every corner, and a width of 10 um.
+   In development runs on the extraction widths of 6 and 8 um also stayed under 1 %. The whole run
+   of fe91df7 gives 0.007 and 0.117 % at tt, 0.270 and 0.416 % at ss_cold and 0.294 and 0.012 %
+   at ff_hot (10 and 100 pF). The reverse path keeps its threshold 0.3 V above in, where the two
+   paths pass 30 pA at rest at ff_hot.
 
 Physics decay after the Cpz trim
    Symptom: recovery_phys at tt, 100 pF rose from 0.04 to 1.01 % on the extraction. Cause: Cpz was
@@ -257,10 +258,14 @@ Input cascode gate bypass at ss_cold
 Decay longer than Rpz Cpz
    Symptom: the fitted decay of pre was 5.9 % longer than Rpz Cpz on the schematic and 13 to 16 %
    on the extraction. Cause: the clamp added about 30 fF across Cf, and the layout adds about 40
-   fF between fb and pre and fpa. Fix: the clamp is gone, and a fifth Cpz unit of 4.4 um matches
-   the wiring. Because the wiring does not follow the capacitor corners and Cpz's small unit
-   follows them more than the 7.8 um ones, the match spreads by about 3 % over the corners, so
-   pz_decay_match stays a stretch row.
+   fF between fb and pre and fpa. Fix, in part: the clamp is gone, a fifth Cpz unit of 4.4 um
+   matches the wiring and the physics resistor is lengthened with it. In the run of fe91df7 the
+   decay is then within +2.0 to -1.0 % of Rpz Cpz in calibration mode and +2.4 to -3.0 % in
+   physics mode, positive at ff_hot and negative at ss_cold. The wiring does not follow the
+   capacitor corners, and Cf (7.8 um units), Cf_phys (22 um units) and the small Cpz unit follow
+   the edge term of the corners differently, so the two modes move apart by about 2 % from
+   ff_hot to ss_cold. Cf_phys and Cpz built of Cf's unit, in one array with Cf, are the remaining
+   step, and pz_decay_match stays a stretch row until then.
 
 Layout
 ------
@@ -270,6 +275,15 @@ Feedback coupling in the drawn preamplifier
    it the in-side switch's interleaved source and drain strips, which adds to Cf because fpa
    follows pre through 25 kOhm. Fix: shields over the switch's gates, a vss guard ring round Cf's
    units and fb's track kept away from fpa and pre: 8.7 fF to fpa and 29.6 fF to pre remain.
+
+Magic crashing in the DRC item
+   Symptom: with the overload devices drawn, the drc item of ``signoff/preamp.toml`` fails in about
+   one run in five with magic exiting on a segmentation fault, and passes with no error otherwise;
+   the layout before them passed twelve runs in twelve. Cause: a backtrace shows drcTile calling
+   areaCheck with a check rectangle whose top has overflowed, always at the same space tile near
+   the overload devices' met4 connections. Moving the devices to other places and groups changed
+   the rate but did not remove it. Fix: none in the layout; the item is listed in the pending
+   list as a tool problem, and KLayout's deck in the same item is clean.
 
 Extracted netlist too slow
    Symptom: the noise bench took 5 minutes instead of 10 s. Cause: Magic writes each finger as

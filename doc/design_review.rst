@@ -4,7 +4,9 @@ Design review
 The plan was reviewed against the specification before the circuits were built, and a second
 review added the trim-noise case (N1). Cases C1 to C8 come from a review of the first cut, and
 A1 to A4 from a review, by reading and short runs, of the change that gave the input devices a
-supply port of their own and a cascode. Each row gives the failing case found in the plan, its
+supply port of their own and a cascode. D1 to D3 come from a review of the whole channel once the
+specification was built (overload, two channels on one supply, the pole-zero match on the drawn
+feedback). Each row gives the failing case found in the plan, its
 severity, what the design does about it, and the bench or run that shows the result. Figures of R and N rows
 are from the schematic of the first cut; figures of C and A rows are from the whole ``signoff run``
 of ``signoff/saprel.toml`` with the extracted preamplifier and the other blocks as schematics,
@@ -188,3 +190,41 @@ unless a development run is named.
      - slower peak (peaking stretch row, model_cal)
      - None; recorded.
      - loop bench preamp_crossover_mhz.
+   * - D1
+     - A 10 pC shower in calibration mode takes the preamplifier out of its loop: the fold boost
+       drives cg to the supply, xcas becomes a closed switch, pc pins at 0 V and ccb rises above
+       vdd, and the first clamp drains in on a node that nothing controls (22 to 34 % left at
+       700 ns at ss_cold and ff_hot).
+     - fails recovery_cal; blinds the channel for 1 to 2.5 us
+     - An overload path between in and pre that conducts both ways on fixed replica levels (forward
+       NMOS on when pre falls below 0.6 V, reverse PMOS on when pre rises 0.3 V above in), parked
+       off in physics mode, and a fold limit that takes the input devices' current from vddin once
+       cg rises 0.25 V above its rest level. The clamp is removed.
+     - recovery bench in the clean-clone run of fe91df7: recovery_cal 0.007 and 0.117 % at tt,
+       0.270 and 0.416 % at ss_cold, 0.294 and 0.012 % at ff_hot (10 and 100 pF, extracted); dead
+       time 391 to 622 ns; overload_leakage 3.3 to 29.9 pA; recovery_phys at most 0.41 %; the
+       fault that draws the forward threshold resistor too short fails recovery_cal. The first
+       clamp's failure was reproduced on its extraction with internal nodes saved (design notes).
+       Fixed, except that ccb, which stays within 0.12 mV of vdd in the other cases, rises 119 mV
+       above vdd at ss_cold, 10 pF (cal_ccb_rise_mv), where in is drained about 10 mV below rest
+       and pre follows it up.
+   * - D2
+     - Two channels on one vddin and one vss bond wire (0.1 Ohm, 1 nH), vdd and vbl shared: a
+       10 pC shower in one channel moves the other by about 15 fC in calibration mode and 43 fC in
+       physics mode.
+     - fake hits beside every shower, correlated errors between pads
+     - 6 pF at the middle of the baseline reference's Rs copy keeps vbl kicks out of vref; the fold
+       limit holds most of vddin's current through a shower. The shared supply path remains.
+     - two-channel bench (neighbour_cal, neighbour_phys) in the run of fe91df7: 5.83, 5.89 and
+       4.82 fC in calibration mode, 9.71, 9.28 and 10.07 fC in physics mode (tt, ss_cold, ff_hot).
+       Open, in the pending list. With 0.01 Ohm and 0.1 nH shared, 1.5 to 2.0 and 4.7 to 7.1 fC
+       (development runs), which the datasheet states as the largest shared impedance.
+   * - D3
+     - The pole-zero network matched a schematic Cf; on the extraction the calibration decay was 13
+       to 15 % longer than Rpz Cpz.
+     - fails recovery_cal; each MIP carries a tail into the next bunch
+     - Clamp removed, a fifth Cpz unit of 4.4 um for the drawn wiring across Cf, the physics
+       resistor lengthened with it.
+     - decay bench in the run of fe91df7: pz_decay_match 1.17, 2.96 and 2.35 % (tt, ss_cold,
+       ff_hot, worst of both modes at 10 and 100 pF, extracted). recovery_cal holds. Open: the
+       row stays a stretch row, since the wiring across Cf does not follow the capacitor corners.

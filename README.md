@@ -34,53 +34,58 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Results
 
-Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit 43a4162 (the clean-clone run of f68cf56 gave the same figures), at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics.
+Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit fe91df7, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.388 | 0.354 | 0.449 | met |
-| calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 0.954 | 0.976 | 0.902 | met |
-| peaking time error against 70 ns (%) | stretch, at most 10 | 56.7 | 75.9 | 47.0 | missed |
-| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.215 | 0.273 | 0.276 | met |
-| recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.27, 2.90 | 22.4, 34.2 | 22.7, 14.6 | missed, pending |
-| recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.22, 0.04 | 0.08, 0.06 | 0.42, 0.24 | met |
-| trim error, worst of 20 seeds (mV) | at most 5 | 2.55 | | | met |
-| untrimmed spread over 20 seeds (mV, sigma) | printed | 8.06 | | | stretch |
-| trim error plus 2.5 sigma of decision noise, worst of 20 seeds (mV) | at most 5 | 3.80 | | | met |
+| ENC, calibration, 100 pF, 10 nA (fC) | at most 0.5 | 0.379 | 0.343 | 0.449 | met |
+| calibration gain ratio, 100 pF over 10 pF | 0.8 to 1.2 | 0.951 | 0.975 | 0.896 | met |
+| peaking time error against 70 ns (%) | stretch, at most 10 | 60.4 | 80.1 | 50.4 | missed |
+| physics linearity, 0.1 to 10 pC (%) | at most 1 | 0.231 | 0.272 | 0.367 | met |
+| recovery after 10 pC, calibration, 10 pF and 100 pF (%) | at most 1 | 0.007, 0.117 | 0.270, 0.416 | 0.294, 0.012 | met |
+| dead time after 10 pC, calibration, 10 pF and 100 pF (ns) | printed | 438, 518 | 622, 614 | 391, 566 | stretch |
+| overload path current at rest (pA) | at most 100 | 3.3 | 8.3 | 29.9 | met |
+| decay of pre against Rpz Cpz, both modes, 10 and 100 pF (%) | stretch, at most 1 | 1.17 | 2.96 | 2.35 | missed |
+| recovery after 10 pC, physics, 10 pF and 100 pF (%) | at most 1 | 0.11, 0.30 | 0.28, 0.41 | 0.22, 0.03 | met |
+| trim error, worst of 20 seeds (mV) | at most 5 | 3.10 | | | met |
+| untrimmed spread over 20 seeds (mV, sigma) | printed | 7.21 | | | stretch |
+| trim error plus 2.5 sigma of decision noise, worst of 20 seeds (mV) | at most 5 | 4.47 | | | met |
 | trim time (us) | at most 8 | 7.50 | 7.50 | 7.50 | met |
-| preamplifier phase margin, worst of 4 cases (deg) | at least 60 | 77.1 | 73.5 | 80.4 | met |
-| shaper phase margin (deg) | at least 60 | 113.4 | 117.3 | 109.7 | met |
-| local loops, worst phase margin (deg) | at least 45 | 61.8 | 52.8 | 60.8 | met |
-| local loops over both modes and 10 and 100 pF (deg) | at least 45 | 59.9 | 52.8 | 59.5 | met |
-| power at 1.8 V (mW) | at most 10 | 8.68 | | | met |
-| MIP signal to noise, 4 fC at 100 pF | at least 8 | 10.3 | 11.4 | 8.93 | met |
+| preamplifier phase margin, worst of 4 cases (deg) | at least 60 | 77.7 | 73.8 | 81.1 | met |
+| shaper phase margin (deg) | at least 60 | 113.5 | 117.3 | 109.8 | met |
+| local loops, worst phase margin (deg) | at least 45 | 62.4 | 53.8 | 61.2 | met |
+| local loops over both modes and 10 and 100 pF (deg) | at least 45 | 60.9 | 53.8 | 60.7 | met |
+| power at 1.8 V (mW) | at most 10 | 8.72 | | | met |
+| MIP signal to noise, 4 fC at 100 pF | at least 8 | 10.6 | 11.7 | 8.92 | met |
 | in node change before reset release (mV) | at most 1 | 0 | 0.64 | 0 | met |
-| 1 mV step on vdd, as input charge (fC) | at most 0.4 | 0.096 | 0.091 | 0.111 | met |
+| 1 mV step on vdd, as input charge (fC) | at most 0.4 | 0.088 | 0.082 | 0.106 | met |
 | DAC step (mV) | 3.6 to 4.4 | 4.07 | 4.10 | 3.93 | met |
-| DAC DNL, worst of 20 seeds (LSB) | at most 0.5 | 0.17 | | | met |
-| comparator clock step at out after done (uV) | at most 10 | 1.38 | 5.19 | 0.05 | met |
-| physics residual over 20 seeds, 10 and 100 pF (%) | at most 1 | 0.31 worst | | | met |
-| baseline error after a change to physics mode (mV) | at most 5 | 2.03 | 1.30 | 0.42 | met |
-| baseline error after a change back to calibration mode (mV) | at most 5 | 0.94 | 0.24 | 0.30 | met |
-| out excursion from 0.5 to 30 us after done, change to physics (mV) | at most 1 | 0.24 | 0.24 | 0.26 | met |
-| out excursion from 0.5 to 30 us after done, change to calibration (mV) | at most 1 | 0.23 | 0.19 | 0.25 | met |
-| model peak against the transistors, 4 fC, calibration (%) | at most 3 | 0.53 | 0.55 | 0.19 | met |
-| model peak against the transistors, 5 pC, physics (%) | at most 3 | 0.23 | 0.46 | 0.51 | met |
-| calibration gain at 100 pF, model (mV/fC) | 1.9 to 2.8 | 2.42 | 2.21 | 2.56 | met |
-| peaking time at 100 pF, model (ns) | 90 to 140 | 111 | 124 | 104 | met |
+| DAC DNL, worst of 20 seeds (LSB) | at most 0.5 | 0.22 | | | met |
+| comparator clock step at out after done (uV) | at most 10 | 1.53 | 5.49 | 0.33 | met |
+| physics residual over 20 seeds, 10 and 100 pF (%) | at most 1 | 0.40 worst | | | met |
+| baseline error after a change to physics mode (mV) | at most 5 | 2.03 | 1.29 | 0.47 | met |
+| baseline error after a change back to calibration mode (mV) | at most 5 | 0.94 | 0.23 | 0.25 | met |
+| out excursion from 0.5 to 30 us after done, change to physics (mV) | at most 1 | 0.24 | 0.23 | 0.26 | met |
+| out excursion from 0.5 to 30 us after done, change to calibration (mV) | at most 1 | 0.25 | 0.20 | 0.27 | met |
+| model peak against the transistors, 4 fC, calibration (%) | at most 3 | 0.57 | 0.56 | 0.31 | met |
+| model peak against the transistors, 5 pC, physics (%) | at most 3 | 0.24 | 0.49 | 0.46 | met |
+| calibration gain at 100 pF, model (mV/fC) | 1.9 to 2.8 | 2.59 | 2.37 | 2.73 | met |
+| peaking time at 100 pF, model (ns) | 90 to 140 | 113 | 127 | 106 | met |
 | trim_sar testbench failures (of 89,701 checks) | 0 | 0 | | | met |
 | trim_sar outputs unknown after reset | 0 | 0 | | | met |
 | trim_sar detailed-route violations | 0 | 0 | | | met |
 | trim_sar setup slack, slow and fast, 5 % derate (ns) | at least 0 | 19.3, 19.8 | | | met |
 | trim_sar hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.70, 0.15 | | | met |
+| quiet neighbour after 10 pC, shared 0.1 Ohm and 1 nH wires, calibration (fC) | at most 2 | 5.83 | 5.89 | 4.82 | missed, pending |
+| the same in physics mode (fC) | at most 10 | 9.71 | 9.28 | 10.07 | missed, pending |
 
-Four planted faults, each a patch in `tests/faults/` that the run applies to a copy, are caught in the same run: the in-side physics switch on the wrong phase of the mode decode (fails enc), one Cf unit left unconnected in the layout script (fails LVS in `signoff/preamp.toml`), the shaper's Cs built of two units (fails datasheet_cal_gain, since the model's calibration gain falls to 1.56 to 1.89 mV/fC over the corners while the model still agrees with the transistors within 0.7 %), and a search that keeps a bit on the wrong decision (fails logic_bench).
+Five planted faults, each a patch in `tests/faults/` that the run applies to a copy, are caught in the same run: the in-side physics switch on the wrong phase of the mode decode (fails enc), one Cf unit left unconnected in the layout script (fails LVS in `signoff/preamp.toml`), the shaper's Cs built of two units (fails datasheet_cal_gain, since the model's calibration gain falls to 1.56 to 1.89 mV/fC over the corners while the model still agrees with the transistors within 0.7 %), a search that keeps a bit on the wrong decision (fails logic_bench), and the forward overload threshold resistor drawn with the reverse one's length, in the schematic and the layout alike, so that the path turns on only near pre's floor (fails recovery_cal).
 
-The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask. The kit's mismatch models cover the MOS devices, res_high_po (body and head) and cap_mim_m3_1. The drawn preamplifier passes DRC in both of the kit's decks and matches its schematic in LVS (`signoff run signoff/preamp.toml`); its own phase-margin row is met on the extraction. The cell is 384.1 by 405.1 um (155,600 um2) and is shown in `doc/preamp_layout.png`.
+The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask. The kit's mismatch models cover the MOS devices, res_high_po (body and head) and cap_mim_m3_1. The drawn preamplifier matches its schematic in LVS and its own phase-margin row is met on the extraction (`signoff run signoff/preamp.toml`). KLayout's DRC deck is clean. Magic, which the same DRC item runs, segfaults on this layout in about one run in five (it did in the run named above), and finds no error in the runs that complete; the item stays in the pending list with a reason that starts with tool. The cell is 386.6 by 548.3 um (212,000 um2) and is shown in `doc/preamp_layout.png`.
 
 ## Supplies
 
-The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.111 fC at every corner, while a 1 mV step on vddin is 77 to 101 fC (the supply bench). A white noise density on vddin of 1.36, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
+The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.111 fC at every corner, while a 1 mV step on vddin is 77 to 101 fC (the supply bench). A white noise density on vddin of 1.36, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. A shower that cuts off the input devices would step vddin's current by 3.2 mA; the fold limit takes most of that current over from vddin within tens of nanoseconds. On a chip whose channels share vddin and vss, the two-channel bench (`benches/twochannel.sp`, two channels on one vddin and one vss bond wire, vdd and vbl shared, 100 pF strips, 10 pC into one) puts 4.8 to 5.9 fC on the quiet channel in calibration mode and 9.3 to 10.1 fC in physics mode with wires of 0.1 Ohm and 1 nH, and 1.5 to 2.0 fC and 4.7 to 7.1 fC with 0.01 Ohm and 0.1 nH (development runs of the same bench at the three corners). Channels may therefore share vddin and vss only through at most 0.01 Ohm and 0.1 nH. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
 
 ## Mode changes
 
@@ -90,7 +95,7 @@ The board asks for a mode on trim_sar's phys_request input, which may change at 
 
 No block is self-biased, so no start-up row applies; the channel bench's power-up and the startup bench (10 pF with no leakage and 100 pF with 10 nA) are the start-up evidence.
 
-`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`. The preamplifier is simulated there from its extraction. In the run of this version every row holds at the four crossings except recovery_cal (0.83 to 33 %), which is open at the locked corners too; phys_linearity comes closest to its limit with 0.62 % at ss with the passives low and 1.62 V.
+`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`. The preamplifier is simulated there from its extraction. In its run on the circuits and layout of fe91df7 every row holds at the four crossings; recovery_cal is at most 0.57 % (ff, 70 C, 1.62 V), and phys_linearity comes closest to its limit with 0.67 % at ss with the passives low and 1.62 V.
 
 ## Layout of the repository
 
