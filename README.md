@@ -34,7 +34,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Results
 
-Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit fe91df7, at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics.
+Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit fe91df7 (the clean-clone run of c34c4de gave the same figures), at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
