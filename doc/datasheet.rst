@@ -252,10 +252,8 @@ Electrical characteristics
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
 signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit fe91df7 (the run of
-c34c4de gave the same figures), with the
-preamplifier simulated from its extracted layout (capacitance only) and every other block from its
-schematic.
-In the Source column, extracted means the channel with the extracted preamplifier and the other
+c34c4de gave the same figures), with the preamplifier simulated from its extracted layout
+(capacitance only) and every other block from its schematic. In the Source column, extracted means the channel with the extracted preamplifier and the other
 blocks as schematics, and schematic means a bench without the preamplifier. Model figures come
 from the model bench of the same run, whose parameters are block simulations at the same corner.
 Noise is from .noise, since ngspice's devices are silent in transient. The trim figures are over
