@@ -21,44 +21,32 @@ lbondin vddin_wire vddin {lwire}
 rbondss 0 vss_wire {rwire}
 lbondss vss_wire vss {lwire}
 
-* static mode and trim drivers, a 1 kohm resistor per pin
+* static mode and trim drivers
 vphys phys_source 0 {phys*vdd}
 vlow low_source 0 0
 vhigh high_source 0 {vdd}
 
-* channel a, the aggressor
-iiref_a vdd iref_a 10u
-rphys_a phys_source phys_a 1k
-rsettle_a low_source settle_a 1k
-rclk_a low_source clk_a 1k
-rcode4_a high_source code4_a 1k
-rcode3_a low_source code3_a 1k
-rcode2_a low_source code2_a 1k
-rcode1_a low_source code1_a 1k
-rcode0_a low_source code0_a 1k
-rhalf_a low_source half_a 1k
-xsensor_a in_a 0 sensor cdet={cdet}
-isignal_a 0 in_a pulse(0 {shower/10n} {tpulse} 2n 2n 8n 1)
-cload_a out_a 0 2p
-xchannel_a vdd vddin vss in_a out_a iref_a vbl phys_a clk_a code4_a code3_a code2_a code1_a code0_a half_a
-+ settle_a dec_a saprel
+* a channel with its own reference current, 1 kohm drivers at the reset code, strip and sampling load
+.subckt strip_channel vdd vddin vss vbl phys_source low_source high_source out charge=0 cdet=100p tpulse=200n
+iiref vdd iref 10u
+rphys phys_source phys 1k
+rsettle low_source settle 1k
+rclk low_source clk 1k
+rcode4 high_source code4 1k
+rcode3 low_source code3 1k
+rcode2 low_source code2 1k
+rcode1 low_source code1 1k
+rcode0 low_source code0 1k
+rhalf low_source half 1k
+xsensor in 0 sensor cdet={cdet}
+isignal 0 in pulse(0 {charge/10n} {tpulse} 2n 2n 8n 1)
+cload out 0 2p
+xchannel vdd vddin vss in out iref vbl phys clk code4 code3 code2 code1 code0 half settle dec saprel
+.ends
 
-* channel b, the quiet one
-iiref_b vdd iref_b 10u
-rphys_b phys_source phys_b 1k
-rsettle_b low_source settle_b 1k
-rclk_b low_source clk_b 1k
-rcode4_b high_source code4_b 1k
-rcode3_b low_source code3_b 1k
-rcode2_b low_source code2_b 1k
-rcode1_b low_source code1_b 1k
-rcode0_b low_source code0_b 1k
-rhalf_b low_source half_b 1k
-xsensor_b in_b 0 sensor cdet={cdet}
-isignal_b 0 in_b pulse(0 {probe/10n} {tpulse} 2n 2n 8n 1)
-cload_b out_b 0 2p
-xchannel_b vdd vddin vss in_b out_b iref_b vbl phys_b clk_b code4_b code3_b code2_b code1_b code0_b half_b
-+ settle_b dec_b saprel
+* channel a takes the shower, channel b is the quiet one
+xchannel_a vdd vddin vss vbl phys_source low_source high_source out_a strip_channel charge={shower} cdet={cdet} tpulse={tpulse}
+xchannel_b vdd vddin vss vbl phys_source low_source high_source out_b strip_channel charge={probe} cdet={cdet} tpulse={tpulse}
 
 .control
 * a failed measure keeps its old value, so each starts from a marker that is checked after it
