@@ -183,14 +183,14 @@ xovsk ovg ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.5
 xrovs ovs vss vss sky130_fd_pr__res_high_po w=0.35 l=59 $ forward threshold, 60 kohm at 10 ua
 xonb gon pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ 10 ua
 xonr gon gon ovs vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ replica of xon at 16 times its width over length
-xopr gop gop ovd vddin sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 128 times xop
+xopr gop gop ovd vddin sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 64 times xop's width over length
 xopk gop ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua
 xons gonx pm gon vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both paths parked off in physics mode
 xonk gonx pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopsn gopx cal gop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xopsp gopx pm gop vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xoph gopx cal vddin vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ forward, 10 pc in about 100 ns with pre near its floor
+xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ forward; 6 to 10 um all left under 1 % on the extraction, 10 um the least
 xop pre gopx fb vddin sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reverse, long so it passes under 0.1 na at ff, 70 c
 
 xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
