@@ -27,7 +27,7 @@ set reference = "$&rpz_cpz_ns"
 
 * overload path at rest, calibration mode
 op
-let leakage = 1e12 * (abs(@m.xdut.xpreamp.xon.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xpreamp.xop.msky130_fd_pr__pfet_01v8[id]))
+let leakage = 1e12 * (abs(@m.xdut.xpreamp.xon.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xpreamp.xop.msky130_fd_pr__pfet_01v8_lvt[id]))
 echo "overload_leakage_pa = $&leakage"
 
 * decay of pre, a straight line fitted to its logarithm from 150 ns to 1.65 us after the pulse

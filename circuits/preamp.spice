@@ -146,8 +146,9 @@ xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3 $ rf/40 with the 160 unit-equivalents of cf_phys, 4.6 % longer to follow cpz, which matches the drawn wiring on cf
 xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3
 
-* physics compensation, bottom plate switched to vdd; a weak pull-up holds the plate at vdd in calibration
-* the plate stays at vdd in both modes, so a mode change moves no charge through the 62 pf
+* physics compensation, bottom plate switched to vdd
+* in calibration mode cc is shorted rather than left on a weak pull-up to vdd, so its plate follows
+* pre and never rises above vdd when an overload lifts pre; the short carries no current that pre sees
 xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 12 units of 5.15 pf, switched in physics mode
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -163,7 +164,14 @@ xcc11 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdcp pmc pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
 xdcn pmc pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswc ccb pmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
-xpuc ccb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so cc leaves pre alone above 10 khz
+xccp ccb pm pre vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 kohm, so cc is empty 2 us after a change to calibration
+xccn ccb cal pre vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts while a shower holds pre low
+* 3 rf units from ccb to vdd load pre in calibration mode with a conductance near the decay rate
+* times pre's capacitance, so the amplifier's pole sits at the decay and the decay no longer
+* shortens with the strip; xswc shorts them in physics mode
+xrpd0 ccb rpd1 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrpd1 rpd1 rpd2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrpd2 rpd2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * fold limit
 * xfl takes over the input devices' current from vddin when a shower cuts them off, so fold stays
@@ -173,25 +181,34 @@ xrfl cg gfl vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm at 2.4 ua
 xflb gfl ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.4 ua
 xfl vddin gfl fold vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ up to 3 ma once cg rises 0.4 v
 
-* overload path between in and pre, gates on fixed levels from replicas
-* the forward path turns on when pre falls below 0.6 v, a level above vss rather than below in, so
-* it drains in at about the same rate at every corner; referred to in it was fourteen times
-* stronger at ff, 70 c than at ss, 0 c and drained in faster than the loop follows
-xorep ovd ovg vddin vddin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 11 ua, the input devices' density and finger
-xrorp ovd ovg vss sky130_fd_pr__res_high_po w=0.35 l=30 $ reverse threshold 0.3 v above in
-xovsk ovg ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 ua
+* forward overload path, on when pre falls below 0.6 v
+* the level is fixed above vss rather than below in, so the path drains in at about one rate at
+* every corner; referred to in it was fourteen times stronger at ff, 70 c than at ss, 0 c
 xrovs ovs vss vss sky130_fd_pr__res_high_po w=0.35 l=59 $ forward threshold, 60 kohm at 10 ua
 xonb gon pb vdd vdd sky130_fd_pr__pfet_01v8 w=106.67 l=1 nf=11 ad=16.87 as=16.87 pd=119.8 ps=119.8 $ 10 ua
 xonr gon gon ovs vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ replica of xon at 16 times its width over length
-xopr gop gop ovd vddin sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 64 times xop's width over length
-xopk gop ib vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua
-xons gonx pm gon vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ both paths parked off in physics mode
+xons gonx pm gon vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ parked off in physics mode
 xonk gonx pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopsn gopx cal gop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xopsp gopx pm gop vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xoph gopx cal vddin vddin sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ forward; 6 to 10 um all left under 1 % on the extraction, 10 um the least
-xop pre gopx fb vddin sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ reverse, long so it passes under 0.1 na at ff, 70 c
+xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 4 um left 2 % after 10 pc at ff_hot, 6 um let small showers overshoot at ss_cold
+
+* reverse overload path, a switch from pre to in closed by a comparator of pre against in
+* a device on a fixed gate cannot pass under 0.1 na at rest and the load current 0.2 v higher, so
+* the comparator closes the switch once pre stands about 25 mv above in, and the load current
+* refills in within nanoseconds; any charge that the forward path takes too much comes back the same way
+xrts rt cal rtl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail off in physics mode
+xrtk rtl ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 ua
+xrdp rd1 pre rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, lvt for headroom at ss_cold
+xrdn rd2 fb rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrmd rd2 rd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrm0 rd1 rd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the diode, so rd1 falls at n ut ln 2 of pre above in
+xrm1 rd1 rd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrg rg2 rd1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ lvt, since rd1 falls only to a vgs below in
+xrgk rg2 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 ua
+xrgp rg2 pm vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ parked in physics mode
+xrip rg rg2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ holds the switch gate firmly, so its overlap adds nothing across cf
+xrin rg rg2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrph rg cal vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xop pre rg fb vddin sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 60 um injected more charge into in at release for no better figure
 
 xcpre pre vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pf holds the calibration crossover at 10 pf below the input cascode and folding-node poles
 .ends

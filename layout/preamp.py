@@ -666,27 +666,33 @@ def preamp(layout):
           member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vdd", b="vdd"),  # xswc
           member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vdd", b="vdd"),  # xdcp
           member(mos(layout, NFET, 4, 0.15), dA="pmc", gA="pm", s="vss", b="vss"),  # xdcn
-          member(mos(layout, PFET, 0.42, 8), dA="ccb", gA="pm", s="vdd", b="vdd"))  # xpuc
+          member(mos(layout, PFET_LVT, 2, 0.35), dA="ccb", gA="pm", s="pre", b="vdd"),  # xccp
+          member(mos(layout, NFET_LVT, 1, 0.15), dA="ccb", gA="cal", s="pre", b="vss"),  # xccn
+          member(res_high_po(layout, 0.35, 50, 3), r0="ccb", r1="vdd", b="vss"))  # xrpd0..2
     add(R, mos(layout, PFET, 800, 0.5, 80, fingers=160, rail=0.6), dA="pre", gA="pc", s="pl", b="vdd")  # xldc0..1
 
-    # overload path and its replica, fold limit
-    group(R, member(res_high_po(layout, 0.35, 30), r0="ovd", r1="ovg", b="vss"),  # xrorp
-          member(res_high_po(layout, 0.35, 59), r0="ovs", r1="vss", b="vss"),  # xrovs
+    # overload paths, the reverse path's comparator, fold limit
+    group(R, member(res_high_po(layout, 0.35, 59), r0="ovs", r1="vss", b="vss"),  # xrovs
           member(res_high_po(layout, 0.35, 100), r0="cg", r1="gfl", b="vss"),  # xrfl
           member(mos(layout, NFET, 10, 1), dA="fb", gA="gonx", s="pre", b="vss"),  # xon
-          member(mos(layout, PFET, 1, 2), dA="pre", gA="gopx", s="fb", b="vddin"),  # xop
+          member(mos(layout, PFET_LVT, 20, 0.35, 2), dA="pre", gA="rg", s="fb", b="vddin"),  # xop
           member(mos(layout, NFET, 1, 2.5), dA="gfl", gA="ib", s="vss", b="vss"),  # xflb
           member(mos(layout, PFET, 106.67, 1, 11), dA="gon", gA="pb", s="vdd", b="vdd"),  # xonb
           member(mos(layout, NFET, 80, 0.5, 8), dA="gon", gA="gon", s="ovs", b="vss"),  # xonr
-          member(mos(layout, PFET_LVT, 20, 0.5, 2), dA="ovd", gA="ovg", s="vddin", b="vddin"),  # xorep
-          member(mos(layout, PFET, 16, 0.5, 2), dA="gop", gA="gop", s="ovd", b="vddin"),  # xopr
-          member(mos(layout, NFET, 2, 1), dA="ovg", gA="ib", s="vss", b="vss"),  # xovsk
-          member(mos(layout, NFET, 0.5, 2.5), dA="gop", gA="ib", s="vss", b="vss"),  # xopk
           member(mos(layout, PFET, 2, 0.15), dA="gonx", gA="pm", s="gon", b="vdd"),  # xons
           member(mos(layout, NFET, 1, 0.15), dA="gonx", gA="pm", s="vss", b="vss"),  # xonk
-          member(mos(layout, NFET, 1, 0.15), dA="gopx", gA="cal", s="gop", b="vss"),  # xopsn
-          member(mos(layout, PFET, 2, 0.15), dA="gopx", gA="pm", s="gop", b="vddin"),  # xopsp
-          member(mos(layout, PFET, 2, 0.15), dA="gopx", gA="cal", s="vddin", b="vddin"))  # xoph
+          member(mos(layout, NFET, 1, 0.15), dA="rt", gA="cal", s="rtl", b="vss"),  # xrts
+          member(mos(layout, NFET, 0.42, 1), dA="rtl", gA="ib", s="vss", b="vss"),  # xrtk
+          member(mos(layout, NFET_LVT, 4, 1), dA="rd1", gA="pre", s="rt", b="vss"),  # xrdp
+          member(mos(layout, NFET_LVT, 4, 1), dA="rd2", gA="fb", s="rt", b="vss"),  # xrdn
+          member(mos(layout, PFET_LVT, 2, 1), dA="rd2", gA="rd2", s="vdd", b="vdd"),  # xrmd
+          member(mos(layout, PFET_LVT, 4, 1, 2), dA="rd1", gA="rd2", s="vdd", b="vdd"),  # xrm0, xrm1
+          member(mos(layout, PFET_LVT, 2, 0.35), dA="rg2", gA="rd1", s="vdd", b="vdd"),  # xrg
+          member(mos(layout, NFET, 0.42, 1), dA="rg2", gA="ib", s="vss", b="vss"),  # xrgk
+          member(mos(layout, NFET, 1, 0.15), dA="rg2", gA="pm", s="vss", b="vss"),  # xrgp
+          member(mos(layout, PFET, 4, 0.15), dA="rg", gA="rg2", s="vdd", b="vdd"),  # xrip
+          member(mos(layout, NFET, 2, 0.15), dA="rg", gA="rg2", s="vss", b="vss"),  # xrin
+          member(mos(layout, PFET, 2, 0.15), dA="rg", gA="cal", s="vdd", b="vdd"))  # xrph
     add(R, mos(layout, NFET, 60, 0.15, 6), dA="vddin", gA="gfl", s="fold", b="vss")  # xfl
 
     # input device and its cascode
