@@ -160,6 +160,41 @@ Physics decay after the Cpz trim
    raised by 8.5 % to match the drawn wiring across Cf, which the 20 pF physics feedback hardly
    has. Fix: the physics resistor lengthened with it (xrfp at 52.3 um).
 
+Overload at every charge, attempt 1: comparator and a wide reverse switch
+   Symptom: with only 10 pC tested, 2 to 5 pC in calibration mode at ss_cold, 100 pF left 9 to 13 %
+   at 700 ns and -0.3 or -1 pC left 1.1 to 48 % at every corner, with pc pinned at ground and ccb up to
+   0.6 V above vdd (recovery deck swept over charge, extraction of 1d53e0a). Cause: the forward path
+   drains in a few millivolts below rest before the loop takes over, and the reverse PMOS, whose gate
+   sat 0.3 V above in, cannot conduct before pre has passed the load cascode's edge (1.61 V against
+   pl at 1.62 V at tt). No device on a fixed gate passes under 0.1 nA at rest and the load current
+   0.2 V higher. Fix tried: a comparator of pre against in (an NMOS pair with a 2:1 mirror, so it
+   trips about 25 mV above in) that closes a 250 um low-threshold PMOS from pre to in. The negative
+   charges then recover, but the switch's channel charge lands on in when it opens (3.5 mV at
+   100 pF, tt, about 0.35 pC), and that false pulse leaves 1.3 % (schematic).
+
+Overload at every charge, attempt 2: a smaller switch
+   Symptom: with a 20 um switch every residual was met (worst 0.70 %, schematic with 49 fF added for
+   the drawn wiring on Cf and Cf_phys), and pc stayed above 0.28 V, but ccb still rose 80 to 410 mV
+   above vdd. Cause: Cc's plate hung on a weak pull-up to vdd in calibration mode, so it follows pre
+   one to one, and pre rises at 0.2 to 0.4 V/ns for the few nanoseconds before any comparator acts. A
+   4 um forward device kept ccb within 55 mV after positive charges, but left 2.1 % after 10 pC at
+   ff_hot. Fix: the next attempt. The 60 um switch and a 6:1 mirror gave no better residual.
+
+Overload at every charge, attempt 3: Cc shorted in calibration mode
+   Symptom: with Cc's plates joined by a small transmission gate in calibration mode (and the weak
+   pull-up removed) ccb never rose above vdd and every overload row was met, but the calibration
+   decay at 100 pF became 1.8 % shorter than at 10 pF at tt and 3.0 % at ff_hot (schematic; 0.2 and
+   0.4 % before). Cause: at the decay rate the amplifier is an integrator, whose gain at the decay
+   is negative, and the decay shortens by Ct over that gain; the pull-up's 300 kOhm through Cc had
+   been a conductance at pre that partly cancelled pre's capacitive admittance there. Fix: 3 Rf units
+   from ccb to vdd, a conductance at pre in calibration mode near the decay rate times pre's
+   capacitance (shorted by xswc in physics mode), which tracks because both are ratios of like
+   devices. The 10 to 100 pF difference is then -0.29, -0.31 and -0.03 % on the extraction (tt,
+   ss_cold, ff_hot), and the overload rows hold (development runs of the overload bench on the
+   extraction: worst residual 0.72 % over positive charges and 0.61 % over negative ones, pc at
+   least 111 mV, ccb at most 7.1 mV above vdd). 4 units left 1.0 % at ff_hot and 2 units reversed the
+   difference.
+
 Trim
 ----
 
