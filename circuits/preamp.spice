@@ -146,8 +146,8 @@ xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3 $ rf/40 with the 160 unit-equivalents of cf_phys, 4.6 % longer to follow cpz, which matches the drawn wiring on cf
 xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3
 
-* physics compensation, bottom plate switched to vdd; a weak pull-up holds the plate at vdd in calibration
-* the plate stays at vdd in both modes, so a mode change moves no charge through the 62 pf
+* physics compensation, bottom plate switched to vddin; a weak pull-up holds it there in calibration, so a mode
+* change moves no charge through the 62 pf. on vddin, the charge cc takes as pre swings replaces the input current
 xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 12 units of 5.15 pf, switched in physics mode
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -160,10 +160,10 @@ xcc8 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc9 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc10 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc11 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdcp pmc pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
+xdcp pmc pm vddin vddin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
 xdcn pmc pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswc ccb pmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
-xpuc ccb pm vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so cc leaves pre alone above 10 khz
+xswc ccb pmc vddin vddin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
+xpuc ccb pm vddin vddin sky130_fd_pr__pfet_01v8 w=0.42 l=8 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak, so cc leaves pre alone above 10 khz
 
 * fold limit
 * xfl takes over the input devices' current from vddin when a shower cuts them off, so fold stays

@@ -663,10 +663,10 @@ def preamp(layout):
           member(res_high_po(layout, 0.35, 52.3), r0="fpa", r1="pre", b="vss"),  # xrfp1
           member(res_high_po(layout, 0.35, 30), r0="vddin", r1="icr", b="vss"),  # xricb
           member(res_high_po(layout, 0.35, 16), r0="vdd", r1="vlr", b="vss"),  # xrlr
-          member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vdd", b="vdd"),  # xswc
-          member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vdd", b="vdd"),  # xdcp
+          member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vddin", b="vddin"),  # xswc
+          member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vddin", b="vddin"),  # xdcp
           member(mos(layout, NFET, 4, 0.15), dA="pmc", gA="pm", s="vss", b="vss"),  # xdcn
-          member(mos(layout, PFET, 0.42, 8), dA="ccb", gA="pm", s="vdd", b="vdd"))  # xpuc
+          member(mos(layout, PFET, 0.42, 8), dA="ccb", gA="pm", s="vddin", b="vddin"))  # xpuc
     add(R, mos(layout, PFET, 800, 0.5, 80, fingers=160, rail=0.6), dA="pre", gA="pc", s="pl", b="vdd")  # xldc0..1
 
     # overload path and its replica, fold limit
