@@ -23,10 +23,12 @@ pole-zero network directly. The open-loop gain is 79 to 82 dB, so that in calibr
 100 pF less than 5 % of the charge stays on the strip.
 
 In physics mode the in-side switch xswi adds Cf_phys (twenty 1 pF units) and its resistor, and a
-switch ties the bottom plate of a 62 pF compensation capacitor Cc on pre to vdd, so that the loop
-keeps its phase margin at 10 pF. In calibration mode that plate is held at vdd only through a
-weak pull-up, so Cc leaves pre alone above 10 kHz and no charge moves through it at a mode
-change.
+switch ties the bottom plate of a 62 pF compensation capacitor Cc on pre to vddin, so that the
+loop keeps its phase margin at 10 pF. In calibration mode that plate is held at vddin only
+through a weak pull-up, so Cc leaves pre alone above 10 kHz and no charge moves through it at a
+mode change. The plate is on vddin rather than vdd because the charge that Cc carries as pre
+swings then comes from vddin while the input devices give up the same current, which keeps a
+shower off a vddin wire that other channels share.
 
 In calibration mode a 10 pC shower is far beyond the 0.5 pF feedback, and an overload path keeps
 the preamplifier inside its loop. An NMOS from in to pre conducts once pre falls below 0.6 V, and a
@@ -69,8 +71,8 @@ Ports
      - 1.8 V, every block except those on vddin
    * - vddin
      - supply
-     - 1.8 V for the input devices, their cascode bias, the in-side physics switch and the
-       baseline reference's replica; decoupled on the board to the strip's return
+     - 1.8 V for the input devices, their cascode bias, the in-side physics switch, Cc's plate
+       switch and the baseline reference's replica; decoupled on the board to the strip's return
    * - vss
      - supply
      - ground, the strip's return
@@ -240,11 +242,18 @@ and 1.51 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own outpu
 why vddin must stay below 0.6 nV per root Hz.
 
 Channels on one chip may share vddin and vss only through at most 0.01 Ohm and 0.1 nH. With that
-shared impedance a 10 pC shower in one channel puts 1.5 to 2.0 fC on a quiet neighbour in
-calibration mode and 4.7 to 7.1 fC in physics mode, and with 0.1 Ohm and 1 nH 4.8 to 5.9 fC and 9.3
-to 10.1 fC (two-channel bench, 100 pF strips, vdd and vbl shared; the smaller impedance from
-development runs of the same bench at the three corners). A 6 pF capacitor inside the baseline
-reference keeps a neighbour's kicks on the shared vbl line out of vref.
+shared impedance a 10 pC shower in one channel puts 1.51 to 1.95 fC on a quiet neighbour in
+calibration mode and 4.11 to 6.52 fC in physics mode, and with 0.1 Ohm and 1 nH 4.52 to 5.89 fC and
+4.26 to 6.62 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling
+capacitor of 10 mOhm at the pads; both impedances printed by the bench at the three corners).
+These figures are from ``signoff sim`` runs of the two-channel bench on the extraction with Cc's
+plate on vddin, made after the whole run that the electrical characteristics come from. Nearly
+all of the coupling is the change of the aggressor's vddin current while its input devices are
+cut off, because the quiet channel's input follows vddin at about 100 fC per mV. A shared vss wire
+adds almost nothing. The decoupling capacitor's series resistance is itself a shared impedance
+and alone gives about 1.8 fC in calibration mode (development runs with each channel on wires of
+its own), so each channel's vddin pad should have a capacitor of its own. A 6 pF capacitor inside the baseline reference keeps a neighbour's
+kicks on the shared vbl line out of vref.
 
 Electrical characteristics
 --------------------------
@@ -360,11 +369,13 @@ stretch row.
    * - Item
      - Figure
      - Reason
-   * - quiet neighbour after 10 pC, shared vddin and vss wires of 0.1 Ohm and 1 nH
-     - 4.8 to 5.9 fC in calibration mode (limit 2), 9.3 to 10.1 fC in physics mode (limit 10)
-     - The input devices are cut off for the tens of nanoseconds before the fold limit takes their
-       current over, and the signal current returns through the shared vss wire. With 0.01 Ohm and
-       0.1 nH both rows hold.
+   * - quiet neighbour after 10 pC in calibration mode, shared vddin and vss wires of 0.1 Ohm and
+       1 nH
+     - 4.52 to 5.89 fC (limit 2)
+     - The aggressor's input devices are cut off for the tens of nanoseconds before the fold limit
+       takes their current over, and the signal charge itself returns through vddin, to which the
+       quiet channel's input responds at about 100 fC per mV. With 0.01 Ohm and 0.1 nH the row
+       holds at every corner (1.51 to 1.95 fC).
    * - peaking time within 10 % of 70 ns (stretch)
      - up to 57, 76 and 47 % off at tt, ss_cold and ff_hot (111, 124 and 104 ns at 100 pF)
      - The buffer's 1 pF Miller capacitor and 1.3 pF at pre, kept for noise and for the phase

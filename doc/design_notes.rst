@@ -267,6 +267,63 @@ Decay longer than Rpz Cpz
    ff_hot to ss_cold. Cf_phys and Cpz built of Cf's unit, in one array with Cf, are the remaining
    step, and pz_decay_match stays a stretch row until then.
 
+Channels on one supply
+----------------------
+
+Figures in this section are from development runs of the two-channel bench on the extracted
+preamplifier, 10 pC into channel A and the excursion of the quiet channel B read as charge at its
+own gain, with vddin and vss on shared wires of 0.1 Ohm and 1 nH unless stated. The split runs
+and attempt 1 came before the latch fix in the Benches section, against 5.82 fC at tt, and the
+rest after it, against 5.60 fC.
+
+Neighbour coupling carried by vddin
+   Symptom: 5.82 fC on B in calibration mode and 9.71 fC in physics mode at tt (limits 2 and 10).
+   Cause: B's input follows vddin, because the strip returns to ground and the loop holds in one
+   Vsg below vddin, so each millivolt on vddin is about 100 fC (the supply bench gives 100.5 fC
+   for a 1 mV step at tt and 2.0 fC for vss). In calibration mode A's vddin current falls by up
+   to 1.9 mA for about 20 ns, 29 pC over the pulse. About 17 pC of it is the folding sinks losing
+   current when fold falls to 0.12 V before xfl conducts, and 12 pC is the cascode's excess, 9.7
+   pC of which is the overload path draining in. Runs at tt in calibration mode with B on wires of
+   its own gave 5.68 fC with its own vss wire, 1.79 fC with its own vddin wire, 1.77 fC with both,
+   the same again with its own vdd and vbl sources, and 0.18 fC once B also had its own board
+   supply and decoupling capacitor. The shared vss wire therefore carries almost none of the
+   coupling, and the 10 mOhm series resistance of the one decoupling capacitor at the pads alone
+   gives 1.8 fC. B's sensitivity is Cdet times the change of vddin and cannot be lowered while the
+   input device's source is on vddin and the strip returns to ground. Fix: the attempts below.
+
+Neighbour coupling, attempt 1: faster fold limit
+   Symptom and cause as above. Fix tried: xfl widened from 60 to 120 and 240 um, so that it would
+   take the input devices' current over at a smaller fall of fold: 5.74 and 5.92 fC at tt. gfl
+   follows fold down through xfl's gate-source capacitance (from 0.80 to 0.74 V at 240 um), since
+   xrfl's 100 kOhm cannot hold it, and fold still falls to 0.13 V. With xfl's gate on an ideal
+   0.78 V source and 480 um (a diagnostic only) fold still fell to 0.15 V and B moved by 7.66 fC.
+   A fold held at rest would still leave the cascode's excess on vddin, about 2.4 fC at these
+   wires. Not kept; xfl stays at 60 um.
+
+Neighbour coupling, attempt 2: Cc's plate on vddin
+   Symptom: in physics mode A's vdd current rose by 1.2 mA while its vddin current fell by 1.6
+   mA. Cause: pre falls 0.4 V on a 10 pC shower, and Cc's 62 pF drew about 25 pC from vdd through
+   xswc into pre and the cascode, current that the input devices then gave up on vddin. Fix: xswc,
+   its gate driver xdcp and the pull-up xpuc are on vddin, so that Cc's charge comes from vddin
+   and vddin's current stays nearly level. A's vddin charge deficit at tt falls from 33 to 11 pC,
+   and B's physics figure from 9.71, 9.28 and 10.07 fC (run of fe91df7) to 5.65, 4.28 and 6.96 fC
+   at tt, ss_cold and ff_hot, and to 5.51, 4.26 and 6.62 fC with the latch fix. The largest excursion is then the slow kick through vbl near 640 ns. Calibration
+   mode is unchanged (5.60, 5.89 and 4.52 fC). Kept. Recovery, loop, noise and linearity at tt
+   and ss_cold, noise and recovery at ff_hot, and the supply and mode benches at tt repeat the
+   figures of the run of fe91df7 (enc 0.379, 0.343 and 0.449 fC, preamp_pm 77.7 and 73.8 deg,
+   recovery_phys at most 0.41 %, phys_linearity 0.231 and 0.272 %), and supply_vdd_step falls
+   from 0.088 to 0.082 fC at tt.
+
+Neighbour coupling, attempt 3: pre's capacitor on vddin
+   Symptom: calibration mode unchanged by attempt 2. Cause: as pre falls 1.15 V at the start of an
+   overload, its capacitance to vss discharges through the cascode into fold and adds to vddin's
+   deficit. Fix tried: xcpre's bottom plate on vddin. B's calibration figure fell from 5.60 to 5.35
+   fC at tt, and from 1.92 to 1.85 fC with the smaller wires, while the ringing of the shared vddin
+   node grew from 0.49 to 0.80 mV peak to peak. Not kept: the other capacitance on pre is wiring and
+   Cc's plate to the substrate, so the principle of attempt 2 gives at most about 10 % in
+   calibration mode, where the deficit is set by how far in rises before the overload path drains
+   it and by the signal charge itself, both returned through vddin. neighbour_cal stays open.
+
 Layout
 ------
 
@@ -292,6 +349,14 @@ Extracted netlist too slow
 
 Benches
 -------
+
+Comparator latches starting at mid-rail
+   Symptom: with no shower the quiet channel of the two-channel bench moved by 0.5 mV in
+   calibration mode between 190 ns and 2.2 us. Cause: the operating point leaves each comparator's
+   output latch balanced at mid-rail, and its fall near 35 ns rings the shared wires and kicks
+   both channels through vddin, so the baseline taken at 190 ns sits in the kick's decay. Fix: an
+   initial condition on both latches, which leaves the quiet channel within 1 uV. The calibration
+   gain of B read in the same bench rose from 2.52 to 2.58 mV/fC at tt.
 
 Noise with the supply off
    Symptom: 0.04 mV rms of output noise. Cause: .noise takes the DC value of a PWL supply ramp,

@@ -214,11 +214,14 @@ unless a development run is named.
        physics mode.
      - fake hits beside every shower, correlated errors between pads
      - 6 pF at the middle of the baseline reference's Rs copy keeps vbl kicks out of vref; the fold
-       limit holds most of vddin's current through a shower. The shared supply path remains.
-     - two-channel bench (neighbour_cal, neighbour_phys) in the run of fe91df7: 5.83, 5.89 and
-       4.82 fC in calibration mode, 9.71, 9.28 and 10.07 fC in physics mode (tt, ss_cold, ff_hot).
-       Open, in the pending list. With 0.01 Ohm and 0.1 nH shared, 1.5 to 2.0 and 4.7 to 7.1 fC
-       (development runs), which the datasheet states as the largest shared impedance.
+       limit holds most of vddin's current through a shower; Cc's plate on vddin keeps the charge
+       that Cc carries in physics mode off vddin's wire. The coupling left is the aggressor's
+       vddin current in calibration mode (design notes, three attempts).
+     - two-channel bench (neighbour_cal, neighbour_phys, and neighbour_cal_small and
+       neighbour_phys_small at 0.01 Ohm and 0.1 nH), signoff sim runs at each corner: 5.60, 5.89
+       and 4.52 fC in calibration mode, open in the pending list, and 5.51, 4.26 and 6.62 fC in
+       physics mode (tt, ss_cold, ff_hot); 1.92, 1.95 and 1.51 fC and 5.37, 4.11 and 6.52 fC at
+       the smaller impedance, which the datasheet states as the largest that channels may share.
    * - D3
      - The pole-zero network matched a schematic Cf; on the extraction the calibration decay was 13
        to 15 % longer than Rpz Cpz.

@@ -25,6 +25,8 @@ ROWS = (
     ("pz_decay_match", "decay of pre against Rpz Cpz, both modes (stretch)", "at most 1", "%", "extracted", "max", 3),
     ("neighbour_cal", "neighbour after 10 pC on a shared 0.1 Ohm, 1 nH wire, calibration", "at most 2", "fC", "extracted", "max", 3),
     ("neighbour_phys", "neighbour after 10 pC on a shared 0.1 Ohm, 1 nH wire, physics", "at most 10", "fC", "extracted", "max", 3),
+    ("neighbour_cal_small", "the same on a shared 0.01 Ohm, 0.1 nH wire, calibration (stretch)", "at most 2", "fC", "extracted", "max", 3),
+    ("neighbour_phys_small", "the same on a shared 0.01 Ohm, 0.1 nH wire, physics (stretch)", "at most 10", "fC", "extracted", "max", 3),
     ("preamp_pm", "preamplifier phase margin, both modes, 10 and 100 pF", "at least 60", "deg", "extracted", "min", 3),
     ("shaper_pm", "shaper phase margin", "at least 60", "deg", "schematic", "min", 4),
     ("local_loops_pm", "local loops, worst phase margin", "at least 45", "deg", "extracted", "min", 3),

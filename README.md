@@ -34,7 +34,7 @@ The project needs `signoff`, the project's sign-off command, installed on the ma
 
 ## Results
 
-Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit fe91df7 (the clean-clone run of c34c4de gave the same figures), at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics.
+Every figure below is from the whole run of `signoff run signoff/saprel.toml` that `.ci/run` made on a clean clone of commit fe91df7 (the clean-clone run of c34c4de gave the same figures), at the three locked corners, with the preamplifier simulated from its extracted layout (Magic, capacitance only, fingers merged by `scripts/merge_fingers.py`) and every other block from its schematic. The run leaves them in `build/signoff/saprel/spec/table.md`. Rows marked model come from the real-number model with its parameters from block simulations at the same corner; the logic and flow rows have no corner. The datasheet, `doc/datasheet.rst`, gives the same figures as electrical characteristics. The four neighbour rows are the exception: they come from `signoff sim` runs of the two-channel bench at each corner on the extraction of the preamplifier with Cc's plate on vddin, which changed after that run, and no whole run has been made since.
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -76,8 +76,10 @@ Every figure below is from the whole run of `signoff run signoff/saprel.toml` th
 | trim_sar detailed-route violations | 0 | 0 | | | met |
 | trim_sar setup slack, slow and fast, 5 % derate (ns) | at least 0 | 19.3, 19.8 | | | met |
 | trim_sar hold slack, slow and fast, 5 % derate (ns) | at least 0 | 0.70, 0.15 | | | met |
-| quiet neighbour after 10 pC, shared 0.1 Ohm and 1 nH wires, calibration (fC) | at most 2 | 5.83 | 5.89 | 4.82 | missed, pending |
-| the same in physics mode (fC) | at most 10 | 9.71 | 9.28 | 10.07 | missed, pending |
+| quiet neighbour after 10 pC, shared 0.1 Ohm and 1 nH wires, calibration (fC) | at most 2 | 5.60 | 5.89 | 4.52 | missed, pending |
+| the same in physics mode (fC) | at most 10 | 5.51 | 4.26 | 6.62 | met |
+| the same with shared 0.01 Ohm and 0.1 nH wires, calibration (fC) | stretch, at most 2 | 1.92 | 1.95 | 1.51 | met |
+| the same with shared 0.01 Ohm and 0.1 nH wires, physics (fC) | stretch, at most 10 | 5.37 | 4.11 | 6.52 | met |
 
 Five planted faults, each a patch in `tests/faults/` that the run applies to a copy, are caught in the same run: the in-side physics switch on the wrong phase of the mode decode (fails enc), one Cf unit left unconnected in the layout script (fails LVS in `signoff/preamp.toml`), the shaper's Cs built of two units (fails datasheet_cal_gain, since the model's calibration gain falls to 1.56 to 1.89 mV/fC over the corners while the model still agrees with the transistors within 0.7 %), a search that keeps a bit on the wrong decision (fails logic_bench), and the forward overload threshold resistor drawn with the reverse one's length, in the schematic and the layout alike, so that the path turns on only near pre's floor (fails recovery_cal).
 
@@ -85,7 +87,7 @@ The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask.
 
 ## Supplies
 
-The input devices, their cascode bias, the in-side physics switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.111 fC at every corner, while a 1 mV step on vddin is 77 to 101 fC (the supply bench). A white noise density on vddin of 1.36, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. A shower that cuts off the input devices would step vddin's current by 3.2 mA; the fold limit takes most of that current over from vddin within tens of nanoseconds. On a chip whose channels share vddin and vss, the two-channel bench (`benches/twochannel.sp`, two channels on one vddin and one vss bond wire, vdd and vbl shared, 100 pF strips, 10 pC into one) puts 4.8 to 5.9 fC on the quiet channel in calibration mode and 9.3 to 10.1 fC in physics mode with wires of 0.1 Ohm and 1 nH, and 1.5 to 2.0 fC and 4.7 to 7.1 fC with 0.01 Ohm and 0.1 nH (development runs of the same bench at the three corners). Channels may therefore share vddin and vss only through at most 0.01 Ohm and 0.1 nH. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
+The input devices, their cascode bias, the in-side physics switch, Cc's plate switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.111 fC at every corner, while a 1 mV step on vddin is 77 to 101 fC (the supply bench). A white noise density on vddin of 1.36, 1.32 and 1.51 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. A shower that cuts off the input devices would step vddin's current by 3.2 mA; the fold limit takes most of that current over from vddin within tens of nanoseconds, and Cc's bottom plate sits on vddin so that the charge Cc carries in physics mode comes from vddin as the input devices give it up. On a chip whose channels share vddin and vss, the two-channel bench (`benches/twochannel.sp`, two channels on one vddin and one vss bond wire, vdd and vbl shared, one decoupling capacitor at the pads, 100 pF strips, 10 pC into one) puts 4.5 to 5.9 fC on the quiet channel in calibration mode and 4.3 to 6.6 fC in physics mode with wires of 0.1 Ohm and 1 nH, and 1.51 to 1.95 fC and 4.11 to 6.52 fC with 0.01 Ohm and 0.1 nH, both cases printed by the same bench at the three corners. Channels may therefore share vddin and vss only through at most 0.01 Ohm and 0.1 nH. Nearly all of the coupling is the change of the aggressor's vddin current, to which the quiet channel's input responds at about 100 fC per mV, and the series resistance of a decoupling capacitor shared by both channels' pads is part of the shared impedance (10 mOhm alone gives about 1.8 fC), so each vddin pad is best decoupled on its own. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
 
 ## Mode changes
 
