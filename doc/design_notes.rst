@@ -298,7 +298,12 @@ Neighbour coupling, attempt 1: faster fold limit
    xrfl's 100 kOhm cannot hold it, and fold still falls to 0.13 V. With xfl's gate on an ideal
    0.78 V source and 480 um (a diagnostic only) fold still fell to 0.15 V and B moved by 7.66 fC.
    A fold held at rest would still leave the cascode's excess on vddin, about 2.4 fC at these
-   wires. Not kept; xfl stays at 60 um.
+   wires. Not kept; xfl stays at 60 um. After the latch fix, an ideal 1 pF capacitor from cg to gfl
+   (a diagnostic), which lets gfl follow cg's rise at once, gave 3.69, 4.37 and 2.91 fC at tt,
+   ss_cold and ff_hot, 1.34, 1.46 and 0.98 fC with the smaller wires, and recovery_cal 0.015 and
+   0.077 % at tt (10 and 100 pF), while the loop bench's margins at tt moved by less than 0.3 deg;
+   3 pF gave 3.51 fC at tt. What is left is cg's own rise and the signal charge. That capacitor
+   is a change to the fold limit's bias network and is not in the design yet.
 
 Neighbour coupling, attempt 2: Cc's plate on vddin
    Symptom: in physics mode A's vdd current rose by 1.2 mA while its vddin current fell by 1.6

@@ -153,7 +153,7 @@ unless a development run is named.
      - A change of phys while running gives a rail-to-rail false pulse, and Cc's bottom plate
        recharged through a weak pull-up only.
      - fails recovery after a mode change
-     - Cc's plate stays at vdd in both modes. trim_sar takes the mode request through a two-flop
+     - Cc's plate stays at vddin in both modes. trim_sar takes the mode request through a two-flop
        synchroniser, raises settle and drops done on a change, applies phys one clock later,
        holds settle for five clocks and trims again as after reset, so that the feedback
        switches move only at settle's edges while done is low.
