@@ -314,7 +314,8 @@ Neighbour coupling, attempt 2: Cc's plate on vddin
    and B's physics figure from 9.71, 9.28 and 10.07 fC (run of fe91df7) to 5.65, 4.28 and 6.96 fC
    at tt, ss_cold and ff_hot, and to 5.51, 4.26 and 6.62 fC with the latch fix. The largest excursion is then the slow kick through vbl near 640 ns. Calibration
    mode is unchanged (5.60, 5.89 and 4.52 fC). Kept. Recovery, loop, noise and linearity at tt
-   and ss_cold, noise and recovery at ff_hot, and the supply and mode benches at tt repeat the
+   and ss_cold, noise and recovery at ff_hot, the startup bench at tt and ss_cold, and the supply,
+   mode, channel and decay benches at tt repeat the
    figures of the run of fe91df7 (enc 0.379, 0.343 and 0.449 fC, preamp_pm 77.7 and 73.8 deg,
    recovery_phys at most 0.41 %, phys_linearity 0.231 and 0.272 %), and supply_vdd_step falls
    from 0.088 to 0.082 fC at tt.
