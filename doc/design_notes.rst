@@ -306,19 +306,19 @@ Neighbour coupling, attempt 1: faster fold limit
    is a change to the fold limit's bias network and is not in the design yet.
 
 Neighbour coupling, attempt 2: Cc's plate on vddin
-   Symptom: in physics mode A's vdd current rose by 1.2 mA while its vddin current fell by 1.6
-   mA. Cause: pre falls 0.4 V on a 10 pC shower, and Cc's 62 pF drew about 25 pC from vdd through
-   xswc into pre and the cascode, current that the input devices then gave up on vddin. Fix: xswc,
-   its gate driver xdcp and the pull-up xpuc are on vddin, so that Cc's charge comes from vddin
-   and vddin's current stays nearly level. A's vddin charge deficit at tt falls from 33 to 11 pC,
-   and B's physics figure from 9.71, 9.28 and 10.07 fC (run of fe91df7) to 5.65, 4.28 and 6.96 fC
-   at tt, ss_cold and ff_hot, and to 5.51, 4.26 and 6.62 fC with the latch fix. The largest excursion is then the slow kick through vbl near 640 ns. Calibration
-   mode is unchanged (5.60, 5.89 and 4.52 fC). Kept. Recovery, loop, noise and linearity at tt
-   and ss_cold, noise and recovery at ff_hot, the startup bench at tt and ss_cold, and the supply,
-   mode, channel and decay benches at tt repeat the
-   figures of the run of fe91df7 (enc 0.379, 0.343 and 0.449 fC, preamp_pm 77.7 and 73.8 deg,
-   recovery_phys at most 0.41 %, phys_linearity 0.231 and 0.272 %), and supply_vdd_step falls
-   from 0.088 to 0.082 fC at tt.
+   Symptom: in physics mode A's vdd current rose by 1.2 mA while its vddin current fell by 1.6 mA.
+   Cause: pre falls 0.4 V on a 10 pC shower, and Cc's 62 pF drew about 25 pC from vdd through xswc
+   into pre and the cascode, current that the input devices then gave up on vddin. Fix: xswc, its
+   gate driver xdcp and the pull-up xpuc are on vddin, so that Cc's charge comes from vddin and
+   vddin's current stays nearly level. A's vddin charge deficit at tt falls from 33 to 11 pC, and
+   B's physics figure from 9.71, 9.28 and 10.07 fC (run of fe91df7) to 5.65, 4.28 and 6.96 fC at tt,
+   ss_cold and ff_hot, and to 5.51, 4.26 and 6.62 fC with the latch fix. The largest excursion is
+   then the slow kick through vbl near 640 ns. Calibration mode is unchanged (5.60, 5.89 and 4.52
+   fC). Kept. Recovery, loop, noise and linearity at tt and ss_cold, noise and recovery at ff_hot,
+   the startup bench at tt and ss_cold, and the supply, mode, channel and decay benches at tt repeat
+   the figures of the run of fe91df7 (enc 0.379, 0.343 and 0.449 fC, preamp_pm 77.7 and 73.8 deg,
+   recovery_phys at most 0.41 %, phys_linearity 0.231 and 0.272 %), and supply_vdd_step falls from
+   0.088 to 0.082 fC at tt.
 
 Neighbour coupling, attempt 3: pre's capacitor on vddin
    Symptom: calibration mode unchanged by attempt 2. Cause: as pre falls 1.15 V at the start of an
