@@ -146,9 +146,10 @@ xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3 $ rf/40 with the 160 unit-equivalents of cf_phys, 4.6 % longer to follow cpz, which matches the drawn wiring on cf
 xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3
 
-* physics compensation, bottom plate switched to vdd
-* in calibration mode cc is shorted rather than left on a weak pull-up to vdd, so its plate follows
-* pre and never rises above vdd when an overload lifts pre; the short carries no current that pre sees
+* physics compensation, bottom plate switched to vddin, where the charge cc takes as pre swings
+* replaces the input current
+* in calibration mode cc is shorted rather than left on a weak pull-up, so its plate follows pre and
+* never rises above the supply when an overload lifts pre; the short carries no current that pre sees
 xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 12 units of 5.15 pf, switched in physics mode
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -161,17 +162,17 @@ xcc8 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc9 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc10 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc11 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xdcp pmc pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
+xdcp pmc pm vddin vddin sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
 xdcn pmc pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswc ccb pmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
-xccp ccb pm pre vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 kohm, so cc is empty 2 us after a change to calibration
+xswc ccb pmc vddin vddin sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz
+xccp ccb pm pre vddin sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ about 10 kohm, so cc is empty 2 us after a change to calibration
 xccn ccb cal pre vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ conducts while a shower holds pre low
-* 3 rf units from ccb to vdd load pre in calibration mode with a conductance near the decay rate
+* 3 rf units from ccb to vddin load pre in calibration mode with a conductance near the decay rate
 * times pre's capacitance, so the amplifier's pole sits at the decay and the decay no longer
 * shortens with the strip; xswc shorts them in physics mode
 xrpd0 ccb rpd1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrpd1 rpd1 rpd2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-xrpd2 rpd2 vdd vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrpd2 rpd2 vddin vss sky130_fd_pr__res_high_po w=0.35 l=50
 
 * fold limit
 * xfl takes over the input devices' current from vddin when a shower cuts them off, so fold stays

@@ -663,12 +663,12 @@ def preamp(layout):
           member(res_high_po(layout, 0.35, 52.3), r0="fpa", r1="pre", b="vss"),  # xrfp1
           member(res_high_po(layout, 0.35, 30), r0="vddin", r1="icr", b="vss"),  # xricb
           member(res_high_po(layout, 0.35, 16), r0="vdd", r1="vlr", b="vss"),  # xrlr
-          member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vdd", b="vdd"),  # xswc
-          member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vdd", b="vdd"),  # xdcp
+          member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vddin", b="vddin"),  # xswc
+          member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vddin", b="vddin"),  # xdcp
           member(mos(layout, NFET, 4, 0.15), dA="pmc", gA="pm", s="vss", b="vss"),  # xdcn
-          member(mos(layout, PFET_LVT, 2, 0.35), dA="ccb", gA="pm", s="pre", b="vdd"),  # xccp
+          member(mos(layout, PFET_LVT, 2, 0.35), dA="ccb", gA="pm", s="pre", b="vddin"),  # xccp
           member(mos(layout, NFET_LVT, 1, 0.15), dA="ccb", gA="cal", s="pre", b="vss"),  # xccn
-          member(res_high_po(layout, 0.35, 50, 3), r0="ccb", r1="vdd", b="vss"))  # xrpd0..2
+          member(res_high_po(layout, 0.35, 50, 3), r0="ccb", r1="vddin", b="vss"))  # xrpd0..2
     add(R, mos(layout, PFET, 800, 0.5, 80, fingers=160, rail=0.6), dA="pre", gA="pc", s="pl", b="vdd")  # xldc0..1
 
     # overload paths, the reverse path's comparator, fold limit
