@@ -199,7 +199,31 @@ xon fb gonx pre vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58
 xrts rt cal rtl vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ tail off in physics mode
 xrtk rtl ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 ua
 xrdp rd1 pre rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak inversion, lvt for headroom at ss_cold
-xrdn rd2 fb rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdn rd2 fbf rt vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the in side of the pair sees fb through a 2 us filter: the tail follows pre until xrdp cuts off,
+* and through xrdn's gate that put a few femtofarads across cf that vanish on a shower, so the
+* calibration gain rose 0.8 to 1.6 % by 100 fc
+xrif0 fb rif1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 1 mohm, 20 rf units
+xrif1 rif1 rif2 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif2 rif2 rif3 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif3 rif3 rif4 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif4 rif4 rif5 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif5 rif5 rif6 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif6 rif6 rif7 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif7 rif7 rif8 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif8 rif8 rif9 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif9 rif9 rif10 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif10 rif10 rif11 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif11 rif11 rif12 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif12 rif12 rif13 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif13 rif13 rif14 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif14 rif14 rif15 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif15 rif15 rif16 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif16 rif16 rif17 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif17 rif17 rif18 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif18 rif18 rif19 vss sky130_fd_pr__res_high_po w=0.35 l=50
+xrif19 rif19 fbf vss sky130_fd_pr__res_high_po w=0.35 l=50
+xcif fbf vss sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.5 pf
 xrmd rd2 rd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrm0 rd1 rd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the diode, so rd1 falls at n ut ln 2 of pre above in
 xrm1 rd1 rd2 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -684,7 +684,9 @@ def preamp(layout):
           member(mos(layout, NFET, 1, 0.15), dA="rt", gA="cal", s="rtl", b="vss"),  # xrts
           member(mos(layout, NFET, 0.42, 1), dA="rtl", gA="ib", s="vss", b="vss"),  # xrtk
           member(mos(layout, NFET_LVT, 4, 1), dA="rd1", gA="pre", s="rt", b="vss"),  # xrdp
-          member(mos(layout, NFET_LVT, 4, 1), dA="rd2", gA="fb", s="rt", b="vss"),  # xrdn
+          member(mos(layout, NFET_LVT, 4, 1), dA="rd2", gA="fbf", s="rt", b="vss"),  # xrdn
+          member(res_high_po(layout, 0.35, 50, 20), r0="fb", r1="fbf", b="vss"),  # xrif0..19
+          member(mim_array(layout, "cif", 35, 1, 1), c0="fbf", c1="vss"),  # xcif
           member(mos(layout, PFET_LVT, 2, 1), dA="rd2", gA="rd2", s="vdd", b="vdd"),  # xrmd
           member(mos(layout, PFET_LVT, 4, 1, 2), dA="rd1", gA="rd2", s="vdd", b="vdd"),  # xrm0, xrm1
           member(mos(layout, PFET_LVT, 2, 0.35), dA="rg2", gA="rd1", s="vdd", b="vdd"),  # xrg
