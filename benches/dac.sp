@@ -3,6 +3,7 @@ Saprel trim DAC: output step, DNL and half-LSB cell through the shaper and buffe
 .option num_threads=1 reltol=1e-5 abstol=1e-14
 
 .include lib/supplies.spice
+.include lib/pz_network.spice
 
 * code drivers
 * vcode holds the code in volts (0 to 31), and each bit is a static driver behind 1 kohm
@@ -27,7 +28,9 @@ rpre pre_source pre 10
 
 * channel from the summing node on, as in circuits/saprel.spice
 xbias vdd 0 iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
-xpzc pre sum 0 pzc
+xpz_held pre zero 0 pz_network
+cw_zero zero 0 30f
+xpzc zero sum 0 pzc
 cw_sum sum 0 10f
 xshaper vdd 0 sum vref stage out ib_shp shaper
 xbuffer vdd 0 stage out ib_buf buffer

@@ -1,17 +1,18 @@
 Saprel decay: preamplifier decay after a small pulse in each mode, beside Rpz Cpz of the pole-zero network
 .include lib/sensor.spice
 .include lib/fixture.spice
+.include lib/pz_network.spice
 .include ../circuits/saprel.spice
 .param cdet=10p phys=0 q=20f tpulse=200n vbl=0.4
 .option num_threads=1 reltol=1e-5
 .save v(xdut.pre) i(vzero)
 
-* a second pole-zero network, driven at pre with its zero node and sum held at ground, so that
-* the current in vzero is the transfer admittance 1/Rpz + s Cpz
-xpz_alone drive pz_sum 0 pzc
+* the drawn Rpz and Cpz, in a second preamplifier with its amplifier off, driven at pre with the
+* zero node held at ground, so that the current in vzero is the transfer admittance 1/Rpz + s Cpz
+* of the drawn network, its wiring to pre and to the nets that follow pre included
+xpz_alone drive pz_zero 0 pz_network
 vdrive drive 0 dc 0 ac 1
-vsum pz_sum 0 0
-vzero xpz_alone.zero 0 0
+vzero pz_zero 0 0
 
 .control
 * rpz cpz at 10 khz; at 318 khz it differs by 0.01 %

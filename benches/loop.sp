@@ -12,10 +12,10 @@ xsensor in 0 sensor cdet={cdet}
 
 * the channel of circuits/saprel.spice, opened at two points
 xbias vdd 0 iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
-xpreamp vdd vddin 0 in fb pre phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
+xpreamp vdd vddin 0 in fb pre zero phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
 xfilter vdd vddin 0 settle sgr sg rep repf pb pbf vlr vlrf icgr icg preamp_filter
-cw_pre pre 0 30f
-xpzc pre sum 0 pzc
+cw_zero zero 0 30f
+xpzc zero sum 0 pzc
 cw_sum sum 0 10f
 xshaper vdd 0 sum vref stage feedback ib_shp shaper
 xbuffer vdd 0 stage out ib_buf buffer

@@ -6,10 +6,10 @@ Saprel model: preamplifier with its 100 pF strip and the pole-zero network as lo
 
 * preamplifier and its bias, as in circuits/saprel.spice
 xbias vdd 0 iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
-xpreamp vdd vddin 0 in in pre phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
+xpreamp vdd vddin 0 in in pre zero phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
 xfilter vdd vddin 0 settle sgr sg rep repf pb pbf vlr vlrf icgr icg preamp_filter
-cw_pre pre 0 30f
-xpzc pre sum 0 pzc
+cw_zero zero 0 30f
+xpzc zero sum 0 pzc
 cw_sum sum 0 10f
 xref vdd vddin 0 vbl vref ib_ref baseline_ref
 cw_vref vref 0 20f

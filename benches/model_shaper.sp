@@ -1,5 +1,6 @@
 Saprel model: shaper and buffer driven at the summing node, with the trim DAC and the comparator in place
 .include lib/supplies.spice
+.include lib/pz_network.spice
 .param phys=0 vbl=0.4 code=16 half_level=0 pre_dc=1.3
 .option num_threads=1 reltol=1e-5 abstol=1e-14
 
@@ -23,7 +24,9 @@ rpre pre_source pre 10
 
 * channel from pre on, as in circuits/saprel.spice
 xbias vdd 0 iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
-xpzc pre sum 0 pzc
+xpz_held pre zero 0 pz_network
+cw_zero zero 0 30f
+xpzc zero sum 0 pzc
 cw_sum sum 0 10f
 xshaper vdd 0 sum vref stage out ib_shp shaper
 xbuffer vdd 0 stage out ib_buf buffer
@@ -43,7 +46,9 @@ vlimit limit_source 0 0.6
 rlimit limit_source sum 1e12
 
 * a second pole-zero network at the same operating point, for its transfer admittance
-xpz_alone pz_pre pz_sum 0 pzc
+xpz_alone pz_pre pz_zero 0 pz_network
+cw_zero_alone pz_zero 0 30f
+xr1_alone pz_zero pz_sum 0 pzc
 vpz_pre pz_pre 0 dc {pre_dc} ac 0
 vpz_sum pz_sum pz_held 0
 epz_held pz_held 0 vref 0 1

@@ -19,11 +19,11 @@ iib vdd ib 10u
 rib vdd ib 1meg
 
 xsensor in 0 sensor cdet={cdet}
-xpreamp vdd vddin 0 in fb pre phys settle ib sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
+xpreamp vdd vddin 0 in fb pre zero phys settle ib sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
 xfilter vdd vddin 0 settle sgr sg rep repf pb pbf vlr vlrf icgr icg preamp_filter
 
 * next stage: the pole-zero network into the shaper's virtual ground
-xpzc pre sum 0 pzc
+xpzc zero sum 0 pzc
 vsum sum 0 {vsum}
 
 * probe between the feedback network and the gate

@@ -1,4 +1,4 @@
-.subckt preamp vdd vddin vss in fb pre phys settle ib sgr sg rep repf pb pbf vlr vlrf icgr icg
+.subckt preamp vdd vddin vss in fb pre zero phys settle ib sgr sg rep repf pb pbf vlr vlrf icgr icg
 
 * mode decode, physics when phys or settle is high
 xdnp1 dn1 phys vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nor of phys and settle
@@ -121,34 +121,200 @@ xrf17 rf17 rf18 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf18 rf18 rf19 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf19 rf19 pre vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-* physics feedback, 40 times cf and 1/40 of rf so the decay stays 500 ns
+* pole-zero network, Rpz and Cpz drawn beside rf and cf so that their wiring and corners match
+xcpz0 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cpz, the same four units and wiring shape as cf
+xcpz1 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcpz2 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcpz3 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xrpz0 zero rpz1 vss sky130_fd_pr__res_high_po w=0.35 l=51.65 $ rpz, 20 units 3 % longer than rf's for the wiring that fb has and zero lacks
+xrpz1 rpz1 rpz2 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz2 rpz2 rpz3 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz3 rpz3 rpz4 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz4 rpz4 rpz5 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz5 rpz5 rpz6 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz6 rpz6 rpz7 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz7 rpz7 rpz8 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz8 rpz8 rpz9 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz9 rpz9 rpz10 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz10 rpz10 rpz11 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz11 rpz11 rpz12 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz12 rpz12 rpz13 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz13 rpz13 rpz14 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz14 rpz14 rpz15 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz15 rpz15 rpz16 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz16 rpz16 rpz17 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz17 rpz17 rpz18 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz18 rpz18 rpz19 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz19 rpz19 pre vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+
+* physics feedback, 40 times cf in parallel with cf, and two rf units, so the decay stays Rf Cf
 xswi fpa pmb fb vddin sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ under 30 ohm at ss, 0 c, 1.62 v; its well is on vddin
-xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ cf_phys, 20 units of 1 pf
-xcfp1 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp2 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp3 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp4 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp5 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp6 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp7 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp8 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp9 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp10 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp11 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp12 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp13 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp14 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp15 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp16 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp17 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp18 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3 $ rf/40 with the 160 unit-equivalents of cf_phys, 4.6 % longer to follow cpz, which matches the drawn wiring on cf
-xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.3
+xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf_phys, 160 units of cf's unit in cf's array, so its edge term and wiring follow cf
+xcfp1 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp2 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp3 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp4 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp5 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp6 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp7 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp8 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp9 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp10 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp11 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp12 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp13 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp14 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp15 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp16 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp17 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp18 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp19 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp20 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp21 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp22 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp23 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp24 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp25 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp26 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp27 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp28 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp29 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp30 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp31 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp32 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp33 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp34 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp35 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp36 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp37 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp38 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp39 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp40 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp41 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp42 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp43 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp44 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp45 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp46 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp47 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp48 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp49 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp50 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp51 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp52 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp53 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp54 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp55 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp56 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp57 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp58 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp59 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp60 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp61 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp62 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp63 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp64 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp65 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp66 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp67 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp68 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp69 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp70 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp71 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp72 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp73 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp74 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp75 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp76 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp77 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp78 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp79 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp80 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp81 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp82 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp83 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp84 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp85 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp86 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp87 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp88 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp89 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp90 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp91 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp92 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp93 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp94 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp95 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp96 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp97 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp98 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp99 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp100 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp101 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp102 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp103 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp104 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp105 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp106 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp107 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp108 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp109 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp110 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp111 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp112 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp113 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp114 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp115 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp116 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp117 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp118 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp119 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp120 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp121 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp122 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp123 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp124 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp125 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp126 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp127 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp128 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp129 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp130 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp131 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp132 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp133 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp134 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp135 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp136 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp137 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp138 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp139 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp140 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp141 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp142 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp143 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp144 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp145 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp146 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp147 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp148 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp149 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp150 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp151 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp152 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp153 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp154 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp155 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp156 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp157 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp158 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xcfp159 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=51.85 $ two units in parallel, with rf near rf/41 against 41 times cf; the length sets the physics decay against rpz cpz
+xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=51.85
 
 * physics compensation, bottom plate switched to vdd; a weak pull-up holds the plate at vdd in calibration
-* the plate stays at vdd in both modes, so a mode change moves no charge through the 62 pf
-xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 12 units of 5.15 pf, switched in physics mode
+* the plate stays at vdd in both modes, so a mode change moves no charge through the 41 pf
+xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 8 units of 5.15 pf, switched in physics mode; more slows the loop at the decay frequency
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc3 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
@@ -156,10 +322,6 @@ xcc4 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc5 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc6 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc7 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc8 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc9 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc10 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcc11 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xdcp pmc pm vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 $ gate drive of xswc, low in physics
 xdcn pmc pm vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswc ccb pmc vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ about 10 ohm, keeps the cc zero above 500 mhz

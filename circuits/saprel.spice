@@ -3,12 +3,12 @@
 xbias vdd vss iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
 
 * charge-sensitive preamplifier
-xpreamp vdd vddin vss in in pre phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
+xpreamp vdd vddin vss in in pre zero phys settle ib_pre sgr sg rep repf pb pbf vlr vlrf icgr icg preamp
 xfilter vdd vddin vss settle sgr sg rep repf pb pbf vlr vlrf icgr icg preamp_filter
-cw_pre pre vss 30f $ wire load, core node to pole-zero network
+cw_zero zero vss 30f $ wire load, preamplifier to r1
 
 * pole-zero cancellation and shaper
-xpzc pre sum vss pzc
+xpzc zero sum vss pzc
 cw_sum sum vss 10f $ wire load
 xshaper vdd vss sum vref stage out ib_shp shaper
 xbuffer vdd vss stage out ib_buf buffer

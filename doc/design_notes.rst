@@ -267,6 +267,51 @@ Decay longer than Rpz Cpz
    ff_hot to ss_cold. Cf_phys and Cpz built of Cf's unit, in one array with Cf, are the remaining
    step, and pz_decay_match stays a stretch row until then.
 
+Pole-zero network in the feedback array
+   Symptom: the decay of pre was +2.4 to -3.0 % from Rpz Cpz over the corners (run of 1d53e0a,
+   extracted), and the two modes moved about 2 % apart from ff_hot to ss_cold. Cause: Cf, Cf_phys
+   (22 um units) and the 4.4 um unit in Cpz follow the edge term of the capacitor corners
+   differently, and the stand-in unit does not follow the wiring it stands for. Fix: Cf_phys is 160
+   units of Cf's 7.8 um unit in one array with Cf. Cpz is four such units in a second cluster that
+   copies Cf's (dummies, vss ring, met1 line under a met2 shield, a track between two supplies),
+   and Rpz is 20 Rf units in the group beside Rf. Rpz and Cpz are now inside the preamplifier, with
+   zero as a new port, and pzc keeps R1. First result, in development runs of the decay bench on
+   the extraction (calibration at 10 and 100 pF, then physics at 10 and 100 pF): +3.86, +2.95,
+   +0.24 and -1.06 % at tt, +3.23, +2.48, +0.45 and -0.52 % at ss_cold, +3.90, +2.40, -0.02 and
+   -1.92 % at ff_hot. The modes now follow each other over the corners, but calibration sits about
+   3 % long. fb has 43.6 fF to pre and 7.7 fF to fpa, against 28.0 and 2.0 fF on zero. With xon and
+   xop left out of the layout, fb to pre falls to 30.4 fF, and without xswi the 7.7 fF go, so the
+   difference is the overload devices' fb and pre rows, 0.7 um apart, and the physics switch's
+   strips, which zero has no counterpart of.
+
+Reference network of the decay bench
+   Symptom: the decay bench's operating point fell back to a transient one (sg at 0.03 V, 31.6 pA
+   through the overload path) and the fit took the logarithm of a negative number. Cause: the
+   second preamplifier that carries the reference Rpz and Cpz had its bias off and its bias ports
+   on nets of their own, which the operating point could not settle. Fix: every port of that copy
+   except pre and zero is tied to vss.
+
+Physics decay against the strip capacitance
+   Symptom: in physics mode the decay was 1.3 % (tt) to 1.9 % (ff_hot) shorter at 100 pF than at
+   10 pF. Cause: with 62 pF of Cc the open-loop gain at 300 kHz in physics mode is about 300,
+   against 3800 in calibration mode, so the loop gain at the decay frequency is only about 50 at
+   100 pF and shortens the slow pole by about its inverse. Fix: Cc from 12 to 8 units (41 pF),
+   which raises that gain to about 430 and brings the spread to 0.9 % at tt and 1.3 % at ff_hot.
+   Six units gave 0.7 and 1.0 % but left 61.7 deg in physics mode at 10 pF, ss_cold. Eight give
+   70.9 deg there, and the worst of the four cases stays calibration at 10 pF (73.5 deg), in
+   development runs of the decay and loop benches on the extraction.
+
+Centring Rpz Cpz
+   Symptom: with the units matched and 8 units of Cc, calibration decays sat +2.6 to +4.0 % and
+   physics decays -1.2 to +0.4 % from Rpz Cpz. Cause: the 21 fF of wiring that fb has and zero
+   lacks, and the loop's finite gain, which shortens the decay at 100 pF. Fix: Rpz of 20 units of
+   51.65 um and Rf_phys of two units of 51.85 um in parallel, of Rf's width and heads, which centre
+   both modes over the two strips and the three corners. In development runs of the decay bench on
+   the extraction the cases are +0.66, -0.12, +0.65 and -0.20 % at tt, +0.04, -0.62, +0.86 and
+   +0.23 % at ss_cold, and +0.70, -0.59, +0.38 and -0.85 % at ff_hot, so pz_decay_match is binding.
+   The 21 fF do not follow the capacitor corners, which costs about 0.5 % of calibration's centre
+   from ss_cold to ff_hot, and a change to the overload devices' layout will move them.
+
 Layout
 ------
 

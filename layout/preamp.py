@@ -60,11 +60,11 @@ ITEM_GAP = 2.0
 BANK_GAP = 2.0
 TRACK_SPACE = 0.5
 TRACK_WIDTH = {"vdd": 3.0, "vss": 3.0, "vddin": 3.0, "ind": 1.5, "fold": 1.5, "pre": 1.5, "pl": 1.5, "fpa": 1.5,
-               "ccb": 1.5, "bt": 1.0, "fb": 1.0}
-# supply tracks either side of a net's track
-SHIELDS = {"fb": ("vddin", "vss")}
+               "ccb": 1.5, "bt": 1.0, "fb": 1.0, "zero": 1.0}
+# tracks side by side in this order, so that fb and zero each run between two supplies
+SHIELDED = ("vddin", "fb", "vss", "zero", "vdd")
 # nets whose connections out of a group keep APART_SPACE from each other
-APART = [{"fb", "fpa"}, {"fb", "pre"}]
+APART = [{"fb", "fpa"}, {"fb", "pre"}, {"zero", "fpa"}, {"zero", "pre"}]
 APART_SPACE = 3.0
 
 
@@ -276,76 +276,77 @@ def mim_array(layout, name, w, columns, rows):
                   "c1": ("met3", tab(cell, "met3", extent.right + 0.2, middle - 2))}
 
 
-def feedback_array(layout, cf_w, cfp_w):
-    """Cf_phys in three rows with Cf's four units in the middle, inside a ring of shorted dummies.
+def feedback_array(layout, w, columns, rows, hole_columns, hole_rows):
+    """Cf_phys, Cf and Cpz, all of one w x w unit under one met4 top plate (pre).
 
-    Cf_phys sits on the fpa plate and Cf on the fb plate, which a vss met3 ring keeps from the
-    dummies' plate. The dummies' bottom plate is tied to the common met4 top plate (pre). fb leaves
-    the centre on met1 under a vss met2 shield, so that it sees neither the fpa nor the pre plates.
-    Pins: pre on met4, fpa on met3, fb on met1, vss on met2.
+    Cf_phys fills a grid of columns x rows units on the fpa plate, except a block of hole_columns x
+    hole_rows in the middle. The block holds two clusters of 4 x 4 units, Cf (fb) above and Cpz
+    (zero) below, each on the middle 2 x 2 inside a vss met3 ring and a ring of dummies whose bottom
+    plate is tied to the top plate. Each of fb and zero leaves its cluster's centre on met1 under a
+    vss met2 shield, so that the two clusters and their wiring are copies of each other.
+    Pins: pre on met4, fpa on met3, fb and zero on met1, vss_fb and vss_zero on met2.
     """
     cell = layout.create_cell("cf_array")
     dbu = layout.dbu
-
-    # cf and its dummies, 4 x 4 units, cf on the middle 2 x 2
-    guard_space = 2 * CAPM_METAL3_SPACE + GUARD
-    steps = [0, cf_w + guard_space, 2 * cf_w + guard_space + CAPM_SPACE, 3 * cf_w + 2 * guard_space + CAPM_SPACE]
-    cluster = steps[-1] + cf_w
-    left = 3 * cfp_w + 2 * CAPM_SPACE + PLATE_SPACE
-    bottom = cfp_w + PLATE_SPACE
-    cf, dummies = [], []
-    for column, x in enumerate(steps):
-        for row, y in enumerate(steps):
-            unit = capacitor(cell, left + x, bottom + y, cf_w, cf_w)
-            (cf if column in (1, 2) and row in (1, 2) else dummies).append(unit)
-
-    # cf_phys, 7 + 6 + 7 units
-    width = 2 * left + cluster
-    spread = (width - cfp_w) / 6
-    cfp = []
-    for column in range(7):
-        cfp.append(capacitor(cell, snap(column * spread), 0, cfp_w, cfp_w))
-        cfp.append(capacitor(cell, snap(column * spread), bottom + cluster + PLATE_SPACE, cfp_w, cfp_w))
-    middle = bottom + (cluster - cfp_w) / 2
-    for column in (0, 1, 2, 4, 5, 6):
-        x = column * (cfp_w + CAPM_SPACE) if column < 3 else width - (7 - column) * (cfp_w + CAPM_SPACE) + CAPM_SPACE
-        cfp.append(capacitor(cell, x, snap(middle), cfp_w, cfp_w))
+    pitch = w + CAPM_SPACE
+    width = columns * pitch - CAPM_SPACE
+    height = rows * pitch - CAPM_SPACE
 
     def region(box, grow):
         return db.Region(box.to_itype(dbu)).sized(round(grow / dbu))
 
-    # bottom plates
-    whole = db.DBox(0, 0, width, 2 * bottom + cluster)
-    hole = db.DBox(left, bottom, left + cluster, bottom + cluster)
-    fb = cf[0] + cf[-1]
-    clear = PLATE_SPACE - 0.2
-    plate(cell, "met3", region(whole, 0.2) - region(hole, clear))
-    plate(cell, "met3", region(hole, 0.2) - region(fb, guard_space - 0.2))
-    plate(cell, "met3", region(fb, CAPM_METAL3_SPACE + GUARD) - region(fb, CAPM_METAL3_SPACE))
-    plate(cell, "met3", region(fb, 0.2))
+    # cf_phys around the block
+    first_column, first_row = (columns - hole_columns) // 2, (rows - hole_rows) // 2
+    for column in range(columns):
+        for row in range(rows):
+            if not (first_column <= column < first_column + hole_columns and first_row <= row < first_row + hole_rows):
+                capacitor(cell, column * pitch, row * pitch, w, w)
+    block = db.DBox(first_column * pitch - CAPM_SPACE + PLATE_SPACE, first_row * pitch - CAPM_SPACE + PLATE_SPACE,
+                    (first_column + hole_columns) * pitch - PLATE_SPACE, (first_row + hole_rows) * pitch - PLATE_SPACE)
+    whole = db.DBox(0, 0, width, height)
+    plate(cell, "met3", region(whole, 0.2) - region(block, PLATE_SPACE - 0.2))
     plate(cell, "met4", region(whole, -0.2))
 
-    # dummies tied to the top plate between their units
-    ties = [(hole.left + steps[1] - guard_space / 2, hole.top - cf_w / 2),
-            (hole.right - cf_w / 2, hole.bottom + steps[1] - guard_space / 2)]
-    for x, y in ties:
-        square(cell, "via3", x, y, VIA3)
+    # the two clusters, cpz at the bottom of the block and cf at its top
+    guard_space = 2 * CAPM_METAL3_SPACE + GUARD
+    steps = [0, w + guard_space, 2 * w + guard_space + CAPM_SPACE, 3 * w + 2 * guard_space + CAPM_SPACE]
+    cluster = steps[-1] + w
+    left = snap(block.center().x - cluster / 2)
+    pins = {}
+    for net, bottom in (("zero", block.bottom), ("fb", snap(block.top - cluster))):
+        active, dummies = [], []
+        for column, x in enumerate(steps):
+            for row, y in enumerate(steps):
+                unit = capacitor(cell, left + x, bottom + y, w, w)
+                (active if column in (1, 2) and row in (1, 2) else dummies).append(unit)
+        hole = db.DBox(left, bottom, left + cluster, bottom + cluster)
+        middle = active[0] + active[-1]
+        plate(cell, "met3", region(hole, 0.2) - region(middle, guard_space - 0.2))
+        plate(cell, "met3", region(middle, CAPM_METAL3_SPACE + GUARD) - region(middle, CAPM_METAL3_SPACE))
+        plate(cell, "met3", region(middle, 0.2))
 
-    # fb down to met1 at the centre, under the shield out to the right
-    centre = fb.center()
-    square(cell, "via2", centre.x, centre.y, VIA2)
-    square(cell, "via", centre.x, centre.y, VIA)
-    square(cell, "met2", centre.x, centre.y, 0.4)
-    fb_line = rect(cell, "met1", centre.x - 0.2, centre.y - 0.15, width + TAB, centre.y + 0.15)
-    guard_x = fb.right + CAPM_METAL3_SPACE + GUARD / 2
-    square(cell, "via2", guard_x, centre.y, VIA2)
-    shield = rect(cell, "met2", centre.x + 0.4, centre.y - 0.6, width + 1, centre.y + 0.6)
-    low = centre.y - 3
-    rect(cell, "met2", shield.right - 0.6, low - 0.3, shield.right, shield.top)
-    return cell, {"pre": ("met4", tab(cell, "met4", width - 0.2, whole.top - cfp_w / 2)),
-                  "fpa": ("met3", tab(cell, "met3", width + 0.2, cfp_w / 2)),
-                  "fb": ("met1", db.DBox(width + 1.5, fb_line.bottom, fb_line.right, fb_line.top)),
-                  "vss": ("met2", tab(cell, "met2", shield.right - 0.1, low, 0.6))}
+        # dummies tied to the top plate between their units
+        ties = [(hole.left + steps[1] - guard_space / 2, hole.top - w / 2),
+                (hole.right - w / 2, hole.bottom + steps[1] - guard_space / 2)]
+        for x, y in ties:
+            square(cell, "via3", x, y, VIA3)
+
+        # the cluster's net down to met1 at its centre, under the shield out to the right
+        centre = middle.center()
+        square(cell, "via2", centre.x, centre.y, VIA2)
+        square(cell, "via", centre.x, centre.y, VIA)
+        square(cell, "met2", centre.x, centre.y, 0.4)
+        line = rect(cell, "met1", centre.x - 0.2, centre.y - 0.15, width + TAB, centre.y + 0.15)
+        guard_x = middle.right + CAPM_METAL3_SPACE + GUARD / 2
+        square(cell, "via2", guard_x, centre.y, VIA2)
+        shield = rect(cell, "met2", centre.x + 0.4, centre.y - 0.6, width + 1, centre.y + 0.6)
+        low = centre.y - 3
+        rect(cell, "met2", shield.right - 0.6, low - 0.3, shield.right, shield.top)
+        pins[net] = ("met1", db.DBox(width + 1.5, line.bottom, line.right, line.top))
+        pins[f"vss_{net}"] = ("met2", tab(cell, "met2", shield.right - 0.1, low, 0.6))
+    pins["pre"] = ("met4", tab(cell, "met4", width - 0.2, height - w / 2))
+    pins["fpa"] = ("met3", tab(cell, "met3", width + 0.2, w / 2))
+    return cell, pins
 
 
 def load_caps(layout, cpre_w, ccg_w, cpc_w):
@@ -522,11 +523,10 @@ class Floorplan:
                 columns.append(column)
             column["top"] = high
             column["nets"].append(net)
-        for net, shields in SHIELDS.items():
-            shields = [next(column for column in columns if shield in column["nets"]) for shield in shields]
-            columns = [column for column in columns if column not in shields]
-            index = next(i for i, column in enumerate(columns) if net in column["nets"])
-            columns[index:index + 1] = [shields[0], columns[index], shields[1]]
+        run = [next(column for column in columns if net in column["nets"]) for net in SHIELDED]
+        index = columns.index(run[1])
+        columns = [column for column in columns[:index] if column not in run] + run + [
+            column for column in columns[index:] if column not in run]
         x = 0
         for column in columns:
             for net in column["nets"]:
@@ -619,7 +619,7 @@ def preamp(layout):
         return device, nets
 
     # compensation, cascode and its boost
-    add(L, mim_array(layout, "cc_array", 50, 3, 4), c0="pre", c1="ccb")  # xcc0..11 w=l=50
+    add(L, mim_array(layout, "cc_array", 50, 2, 4), c0="pre", c1="ccb")  # xcc0..7 w=l=50
     group(L, member(mos(layout, NFET, 8, 0.5, 4, pattern="ABBA", common_gate=True, islands=True),
                   dA="cg", dB="bm", sA="da1", sB="da2", g="vcn", b="vss"),  # xbc1, xbc2 w=8 nf=1 each
           member(mos(layout, PFET_LVT, 20, 1, 4, pattern="ABBA", common_gate=True),
@@ -656,11 +656,13 @@ def preamp(layout):
                dA="la1", dB="la2", g="pb", s="vdd", b="vdd"))
 
     # feedback, clamp and load capacitors
-    add(R, feedback_array(layout, 7.8, 22), pre="pre", fpa="fpa", fb="fb", vss="vss")  # xcf0..3 7.8, xcfp0..19 22
+    add(R, feedback_array(layout, 7.8, 15, 14, 5, 10), pre="pre", fpa="fpa", fb="fb", zero="zero", vss_fb="vss",
+        vss_zero="vss")  # xcf0..3, xcpz0..3, xcfp0..159, all w=l=7.8
     group(R, member(load_caps(layout, 25, 30, 32), pre="pre", cg="cg", vss="vss", pc="pc", vdd="vdd"),  # xcpre 25, xccg 30, xcpc 32
           member(res_high_po(layout, 0.35, 50, 20), r0="fb", r1="pre", b="vss"),  # xrf0..19
-          member(res_high_po(layout, 0.35, 52.3), r0="fpa", r1="pre", b="vss"),  # xrfp0
-          member(res_high_po(layout, 0.35, 52.3), r0="fpa", r1="pre", b="vss"),  # xrfp1
+          member(res_high_po(layout, 0.35, 51.65, 20), r0="zero", r1="pre", b="vss"),  # xrpz0..19
+          member(res_high_po(layout, 0.35, 51.85), r0="fpa", r1="pre", b="vss"),  # xrfp0
+          member(res_high_po(layout, 0.35, 51.85), r0="fpa", r1="pre", b="vss"),  # xrfp1
           member(res_high_po(layout, 0.35, 30), r0="vddin", r1="icr", b="vss"),  # xricb
           member(res_high_po(layout, 0.35, 16), r0="vdd", r1="vlr", b="vss"),  # xrlr
           member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vdd", b="vdd"),  # xswc
