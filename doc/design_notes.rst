@@ -321,6 +321,17 @@ Feedback coupling in the drawn preamplifier
    follows pre through 25 kOhm. Fix: shields over the switch's gates, a vss guard ring round Cf's
    units and fb's track kept away from fpa and pre: 8.7 fF to fpa and 29.6 fF to pre remain.
 
+Bottom plates at the corners of the pole-zero block
+   Symptom: KLayout's capm.2b (1.2 um between bottom plates) at the four corners of the block that
+   holds the Cf and Cpz clusters, and with the corners filled, magic's capm.11 (1.34 um from a MiM
+   capacitor to unrelated metal3) there. Cause: the kit's deck takes each unit's capm sized by
+   0.14 um as its bottom plate and flags two such plates closer than 1.2 um unless metal3 covers
+   the space between them. The rectangular opening of the fpa plate round the block took away the
+   metal3 between the two Cf_phys units that meet diagonally at each corner, and a full corner
+   came 1.32 um from the clusters' outer dummies. Fix: the opening is the block widened by 1.4 um
+   in one direction and 0.4 um in the other, so the plate stays between the diagonal units and
+   keeps more than 1.34 um from the dummies. KLayout's deck and magic are then clean.
+
 Magic crashing in the DRC item
    Symptom: with the overload devices drawn, the drc item of ``signoff/preamp.toml`` fails in about
    one run in five with magic exiting on a segmentation fault, and passes with no error otherwise;

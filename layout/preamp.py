@@ -304,7 +304,14 @@ def feedback_array(layout, w, columns, rows, hole_columns, hole_rows):
     block = db.DBox(first_column * pitch - CAPM_SPACE + PLATE_SPACE, first_row * pitch - CAPM_SPACE + PLATE_SPACE,
                     (first_column + hole_columns) * pitch - PLATE_SPACE, (first_row + hole_rows) * pitch - PLATE_SPACE)
     whole = db.DBox(0, 0, width, height)
-    plate(cell, "met3", region(whole, 0.2) - region(block, PLATE_SPACE - 0.2))
+    # the opening round the block leaves most of the plate at its corners, where two units of
+    # cf_phys meet diagonally and their bottom plates would otherwise stand closer than 1.2 um
+    # uncovered; the corner keeps 1.34 um from the clusters' outer units
+    clear = PLATE_SPACE - 0.2
+    opening = db.Region()
+    for x, y in ((clear, GUARD), (GUARD, clear)):
+        opening += db.Region(block.enlarged(x, y).to_itype(dbu))
+    plate(cell, "met3", region(whole, 0.2) - opening)
     plate(cell, "met4", region(whole, -0.2))
 
     # the two clusters, cpz at the bottom of the block and cf at its top

@@ -4,3 +4,10 @@
 .subckt pz_network pre zero vss
 xpreamp vss vss vss vss vss pre zero vss vss vss vss vss vss vss vss vss vss vss vss vss preamp
 .ends pz_network
+
+* the same network at an operating point: a copy with its wells on the supplies, every gate input
+* at the rail that turns its devices off, and in and fb at held (pre's level, so that neither Rf
+* nor the overload path carries current)
+.subckt pz_network_held pre zero held vdd vddin vss
+xpreamp vdd vddin vss held held pre zero vss vss vss sgr vss rep vdd pb vdd vlr vss icgr vddin preamp
+.ends pz_network_held
