@@ -160,6 +160,16 @@ Physics decay after the Cpz trim
    raised by 8.5 % to match the drawn wiring across Cf, which the 20 pF physics feedback hardly
    has. Fix: the physics resistor lengthened with it (xrfp at 52.3 um).
 
+Wire load on the zero node
+   Symptom: recovery_cal at ss_cold is 0.60 and 0.71 % (10 and 100 pF) and recovery_phys 0.56 and
+   0.50 %, against 0.27 and 0.42 % and 0.28 and 0.41 % in the run of fe91df7, and the model's
+   calibration gain at tt is 2.37 mV/fC against 2.59. Cause, in part: the 30 fF wire load that sat
+   on the driven pre node now sits on zero, the high-impedance end of the pole-zero network,
+   because the wire from the preamplifier to R1 starts there, and it adds about 5 % to the
+   differentiator's constant. With the load moved back to pre the same development run of the
+   recovery bench at ss_cold gives 0.46 and 0.59 % in calibration and 0.42 and 0.35 % in physics
+   mode. Fix: none, every row stays met and the load is the same wire as before.
+
 Trim
 ----
 
