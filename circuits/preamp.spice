@@ -121,7 +121,7 @@ xrf17 rf17 rf18 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf18 rf18 rf19 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrf19 rf19 pre vss sky130_fd_pr__res_high_po w=0.35 l=50
 
-* pole-zero network, Rpz and Cpz drawn beside rf and cf so that their wiring and corners match
+* pole-zero network, rpz and cpz drawn beside rf and cf so that their wiring and corners match
 xcpz0 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cpz, the same four units and wiring shape as cf
 xcpz1 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcpz2 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
@@ -147,7 +147,7 @@ xrpz17 rpz17 rpz18 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
 xrpz18 rpz18 rpz19 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
 xrpz19 rpz19 pre vss sky130_fd_pr__res_high_po w=0.35 l=51.65
 
-* physics feedback, 40 times cf in parallel with cf, and two rf units, so the decay stays Rf Cf
+* physics feedback, 40 times cf in parallel with cf and about rf/40, so the decay stays rf cf
 xswi fpa pmb fb vddin sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ under 30 ohm at ss, 0 c, 1.62 v; its well is on vddin
 xcfp0 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cf_phys, 160 units of cf's unit in cf's array, so its edge term and wiring follow cf
 xcfp1 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
