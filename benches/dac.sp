@@ -28,7 +28,7 @@ rpre pre_source pre 10
 
 * channel from the summing node on, as in circuits/saprel.spice
 xbias vdd 0 iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
-xpz_held pre zero pre_source vdd vddin 0 pz_network_held
+xpz_held pre zero pre_source 0 pz_network_held
 cw_zero zero 0 30f
 xpzc zero sum 0 pzc
 cw_sum sum 0 10f

@@ -24,7 +24,7 @@ rpre pre_source pre 10
 
 * channel from pre on, as in circuits/saprel.spice
 xbias vdd 0 iref ib_pre ib_shp ib_buf ib_ref ib_dac ib_cmp bias
-xpz_held pre zero pre_source vdd vddin 0 pz_network_held
+xpz_held pre zero pre_source 0 pz_network_held
 cw_zero zero 0 30f
 xpzc zero sum 0 pzc
 cw_sum sum 0 10f
@@ -46,7 +46,8 @@ vlimit limit_source 0 0.6
 rlimit limit_source sum 1e12
 
 * a second pole-zero network at the same operating point, for its transfer admittance
-xpz_alone pz_pre pz_zero 0 pz_network
+xpz_alone pz_pre pz_zero pz_level 0 pz_network_held
+vpz_level pz_level 0 {pre_dc}
 cw_zero_alone pz_zero 0 30f
 xr1_alone pz_zero pz_sum 0 pzc
 vpz_pre pz_pre 0 dc {pre_dc} ac 0

@@ -301,6 +301,17 @@ Reference network of the decay bench
    on nets of their own, which the operating point could not settle. Fix: every port of that copy
    except pre and zero is tied to vss.
 
+Pole-zero copy at the channel's operating point
+   Symptom: the dac bench at ss_cold gave a step of 4.76 mV, 27 LSB of DNL and a half cell of
+   -0.04 LSB, and the model bench stopped on a negative half step, while tt and ff_hot were
+   right. Cause: these decks hold pre at its operating point, and the copy of the preamplifier
+   that carries Rpz and Cpz there had its wells on the supplies and its gate inputs on the rails;
+   at ss_cold every operating point fell back to a transient one. An unpowered copy at that level
+   would forward-bias its junctions on pre. Fix: the unpowered copy, with its pre and zero held
+   level volts below the channel's by two controlled sources, so that Rpz carries the channel's
+   dc current; the kit's resistor and capacitor models have no voltage coefficient. The dac figures
+   are then 4.07, 4.10 and 3.93 mV at tt, ss_cold and ff_hot, as before the change.
+
 Physics decay against the strip capacitance
    Symptom: in physics mode the decay was 1.3 % (tt) to 1.9 % (ff_hot) shorter at 100 pF than at
    10 pF. Cause: with 62 pF of Cc the open-loop gain at 300 kHz in physics mode is about 300,

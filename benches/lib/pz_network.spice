@@ -5,9 +5,11 @@
 xpreamp vss vss vss vss vss pre zero vss vss vss vss vss vss vss vss vss vss vss vss vss preamp
 .ends pz_network
 
-* the same network at an operating point: a copy with its wells on the supplies, every gate input
-* at the rail that turns its devices off, and in and fb at held (pre's level, so that neither rf
-* nor the overload path carries current)
-.subckt pz_network_held pre zero held vdd vddin vss
-xpreamp vdd vddin vss held held pre zero vss vss vss sgr vss rep vdd pb vdd vlr vss icgr vddin preamp
+* the same network at an operating point: the unpowered copy sits level volts below pre and zero,
+* so that rpz carries the channel's dc current while the copy's nodes stay near ground; the kit's
+* res_high_po and cap_mim_m3_1 have no voltage coefficient, so the shift changes nothing else
+.subckt pz_network_held pre zero level vss
+eshift_pre pre copy_pre level vss 1
+eshift_zero zero copy_zero level vss 1
+xcopy copy_pre copy_zero vss pz_network
 .ends pz_network_held
