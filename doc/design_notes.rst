@@ -292,7 +292,8 @@ Pole-zero network in the feedback array
    3 % long. fb has 43.6 fF to pre and 7.7 fF to fpa, against 28.0 and 2.0 fF on zero. With xon and
    xop left out of the layout, fb to pre falls to 30.4 fF, and without xswi the 7.7 fF go, so the
    difference is the overload devices' fb and pre rows, 0.7 um apart, and the physics switch's
-   strips, which zero has no counterpart of.
+   strips, which zero has no counterpart of. The cell is now 367.6 by 583.1 um
+   (214,300 um2), against 386.6 by 548.3 um.
 
 Reference network of the decay bench
    Symptom: the decay bench's operating point fell back to a transient one (sg at 0.03 V, 31.6 pA
