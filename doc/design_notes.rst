@@ -195,6 +195,16 @@ Overload at every charge, attempt 3: Cc shorted in calibration mode
    least 111 mV, ccb at most 7.1 mV above vdd). 4 units left 1.0 % at ff_hot and 2 units reversed the
    difference.
 
+Wire load on the zero node
+   Symptom: recovery_cal at ss_cold is 0.60 and 0.71 % (10 and 100 pF) and recovery_phys 0.56 and
+   0.50 %, against 0.27 and 0.42 % and 0.28 and 0.41 % in the run of fe91df7, and the model's
+   calibration gain at tt is 2.37 mV/fC against 2.59. Cause, in part: the 30 fF wire load that sat
+   on the driven pre node now sits on zero, the high-impedance end of the pole-zero network,
+   because the wire from the preamplifier to R1 starts there, and it adds about 5 % to the
+   differentiator's constant. With the load moved back to pre the same development run of the
+   recovery bench at ss_cold gives 0.46 and 0.59 % in calibration and 0.42 and 0.35 % in physics
+   mode. Fix: none, every row stays met and the load is the same wire as before.
+
 Trim
 ----
 
@@ -365,6 +375,63 @@ Neighbour coupling, attempt 3: pre's capacitor on vddin
    calibration mode, where the deficit is set by how far in rises before the overload path drains
    it and by the signal charge itself, both returned through vddin. neighbour_cal stays open.
 
+Pole-zero network in the feedback array
+   Symptom: the decay of pre was +2.4 to -3.0 % from Rpz Cpz over the corners (run of 1d53e0a,
+   extracted), and the two modes moved about 2 % apart from ff_hot to ss_cold. Cause: Cf, Cf_phys
+   (22 um units) and the 4.4 um unit in Cpz follow the edge term of the capacitor corners
+   differently, and the stand-in unit does not follow the wiring it stands for. Fix: Cf_phys is 160
+   units of Cf's 7.8 um unit in one array with Cf. Cpz is four such units in a second cluster that
+   copies Cf's (dummies, vss ring, met1 line under a met2 shield, a track between two supplies),
+   and Rpz is 20 Rf units in the group beside Rf. Rpz and Cpz are now inside the preamplifier, with
+   zero as a new port, and pzc keeps R1. First result, in development runs of the decay bench on
+   the extraction (calibration at 10 and 100 pF, then physics at 10 and 100 pF): +3.86, +2.95,
+   +0.24 and -1.06 % at tt, +3.23, +2.48, +0.45 and -0.52 % at ss_cold, +3.90, +2.40, -0.02 and
+   -1.92 % at ff_hot. The modes now follow each other over the corners, but calibration sits about
+   3 % long. fb has 43.6 fF to pre and 7.7 fF to fpa, against 28.0 and 2.0 fF on zero. With xon and
+   xop left out of the layout, fb to pre falls to 30.4 fF, and without xswi the 7.7 fF go, so the
+   difference is the overload devices' fb and pre rows, 0.7 um apart, and the physics switch's
+   strips, which zero has no counterpart of. The cell is now 367.6 by 583.1 um
+   (214,300 um2), against 386.6 by 548.3 um.
+
+Reference network of the decay bench
+   Symptom: the decay bench's operating point fell back to a transient one (sg at 0.03 V, 31.6 pA
+   through the overload path) and the fit took the logarithm of a negative number. Cause: the
+   second preamplifier that carries the reference Rpz and Cpz had its bias off and its bias ports
+   on nets of their own, which the operating point could not settle. Fix: every port of that copy
+   except pre and zero is tied to vss.
+
+Pole-zero copy at the channel's operating point
+   Symptom: the dac bench at ss_cold gave a step of 4.76 mV, 27 LSB of DNL and a half cell of
+   -0.04 LSB, and the model bench stopped on a negative half step, while tt and ff_hot were
+   right. Cause: these decks hold pre at its operating point, and the copy of the preamplifier
+   that carries Rpz and Cpz there had its wells on the supplies and its gate inputs on the rails;
+   at ss_cold every operating point fell back to a transient one. An unpowered copy at that level
+   would forward-bias its junctions on pre. Fix: the unpowered copy, with its pre and zero held
+   level volts below the channel's by two controlled sources, so that Rpz carries the channel's
+   dc current; the kit's resistor and capacitor models have no voltage coefficient. The dac figures
+   are then 4.07, 4.10 and 3.93 mV at tt, ss_cold and ff_hot, as before the change.
+
+Physics decay against the strip capacitance
+   Symptom: in physics mode the decay was 1.3 % (tt) to 1.9 % (ff_hot) shorter at 100 pF than at
+   10 pF. Cause: with 62 pF of Cc the open-loop gain at 300 kHz in physics mode is about 300,
+   against 3800 in calibration mode, so the loop gain at the decay frequency is only about 50 at
+   100 pF and shortens the slow pole by about its inverse. Fix: Cc from 12 to 8 units (41 pF),
+   which raises that gain to about 430 and brings the spread to 0.9 % at tt and 1.3 % at ff_hot.
+   Six units gave 0.7 and 1.0 % but left 61.7 deg in physics mode at 10 pF, ss_cold. Eight give
+   70.9 deg there, and the worst of the four cases stays calibration at 10 pF (73.5 deg), in
+   development runs of the decay and loop benches on the extraction.
+
+Centring Rpz Cpz
+   Symptom: with the units matched and 8 units of Cc, calibration decays sat +2.6 to +4.0 % and
+   physics decays -1.2 to +0.4 % from Rpz Cpz. Cause: the 21 fF of wiring that fb has and zero
+   lacks, and the loop's finite gain, which shortens the decay at 100 pF. Fix: Rpz of 20 units of
+   51.65 um and Rf_phys of two units of 51.85 um in parallel, of Rf's width and heads, which centre
+   both modes over the two strips and the three corners. In development runs of the decay bench on
+   the extraction the cases are +0.66, -0.12, +0.65 and -0.20 % at tt, +0.04, -0.62, +0.86 and
+   +0.23 % at ss_cold, and +0.70, -0.59, +0.38 and -0.85 % at ff_hot, so pz_decay_match is binding.
+   The 21 fF do not follow the capacitor corners, which costs about 0.5 % of calibration's centre
+   from ss_cold to ff_hot, and a change to the overload devices' layout will move them.
+
 Layout
 ------
 
@@ -373,6 +440,17 @@ Feedback coupling in the drawn preamplifier
    it the in-side switch's interleaved source and drain strips, which adds to Cf because fpa
    follows pre through 25 kOhm. Fix: shields over the switch's gates, a vss guard ring round Cf's
    units and fb's track kept away from fpa and pre: 8.7 fF to fpa and 29.6 fF to pre remain.
+
+Bottom plates at the corners of the pole-zero block
+   Symptom: KLayout's capm.2b (1.2 um between bottom plates) at the four corners of the block that
+   holds the Cf and Cpz clusters, and with the corners filled, magic's capm.11 (1.34 um from a MiM
+   capacitor to unrelated metal3) there. Cause: the kit's deck takes each unit's capm sized by
+   0.14 um as its bottom plate and flags two such plates closer than 1.2 um unless metal3 covers
+   the space between them. The rectangular opening of the fpa plate round the block took away the
+   metal3 between the two Cf_phys units that meet diagonally at each corner, and a full corner
+   came 1.32 um from the clusters' outer dummies. Fix: the opening is the block widened by 1.4 um
+   in one direction and 0.4 um in the other, so the plate stays between the diagonal units and
+   keeps more than 1.34 um from the dummies. KLayout's deck and magic are then clean.
 
 Magic crashing in the DRC item
    Symptom: with the overload devices drawn, the drc item of ``signoff/preamp.toml`` fails in about
