@@ -126,26 +126,26 @@ xcpz0 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8 $ cpz, the same four units
 xcpz1 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcpz2 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcpz3 pre zero sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-xrpz0 zero rpz1 vss sky130_fd_pr__res_high_po w=0.35 l=51.65 $ rpz, 20 units 3 % longer than rf's for the wiring that fb has and zero lacks
-xrpz1 rpz1 rpz2 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz2 rpz2 rpz3 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz3 rpz3 rpz4 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz4 rpz4 rpz5 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz5 rpz5 rpz6 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz6 rpz6 rpz7 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz7 rpz7 rpz8 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz8 rpz8 rpz9 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz9 rpz9 rpz10 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz10 rpz10 rpz11 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz11 rpz11 rpz12 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz12 rpz12 rpz13 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz13 rpz13 rpz14 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz14 rpz14 rpz15 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz15 rpz15 rpz16 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz16 rpz16 rpz17 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz17 rpz17 rpz18 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz18 rpz18 rpz19 vss sky130_fd_pr__res_high_po w=0.35 l=51.65
-xrpz19 rpz19 pre vss sky130_fd_pr__res_high_po w=0.35 l=51.65
+xrpz0 zero rpz1 vss sky130_fd_pr__res_high_po w=0.35 l=52.35 $ rpz, 20 units 4.7 % longer than rf's for the wiring that fb has and zero lacks
+xrpz1 rpz1 rpz2 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz2 rpz2 rpz3 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz3 rpz3 rpz4 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz4 rpz4 rpz5 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz5 rpz5 rpz6 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz6 rpz6 rpz7 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz7 rpz7 rpz8 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz8 rpz8 rpz9 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz9 rpz9 rpz10 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz10 rpz10 rpz11 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz11 rpz11 rpz12 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz12 rpz12 rpz13 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz13 rpz13 rpz14 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz14 rpz14 rpz15 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz15 rpz15 rpz16 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz16 rpz16 rpz17 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz17 rpz17 rpz18 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz18 rpz18 rpz19 vss sky130_fd_pr__res_high_po w=0.35 l=52.35
+xrpz19 rpz19 pre vss sky130_fd_pr__res_high_po w=0.35 l=52.35
 
 * physics feedback, 40 times cf in parallel with cf and about rf/40, so the decay stays rf cf
 xswi fpa pmb fb vddin sky130_fd_pr__pfet_01v8 w=800 l=0.15 nf=80 ad=116 as=118.9 pd=823.2 ps=843.8 $ under 30 ohm at ss, 0 c, 1.62 v; its well is on vddin
@@ -309,8 +309,8 @@ xcfp156 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcfp157 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcfp158 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 xcfp159 pre fpa sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
-xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=51.85 $ two units in parallel, with rf near rf/41 against 41 times cf; the length sets the physics decay against rpz cpz
-xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=51.85
+xrfp0 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.5 $ two units in parallel, with rf near rf/41 against 41 times cf; the length sets the physics decay against rpz cpz
+xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.5
 
 * physics compensation, bottom plate switched to vddin, where the charge cc takes as pre swings
 * replaces the input current

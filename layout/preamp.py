@@ -667,9 +667,9 @@ def preamp(layout):
         vss_zero="vss")  # xcf0..3, xcpz0..3, xcfp0..159, all w=l=7.8
     group(R, member(load_caps(layout, 25, 30, 32), pre="pre", cg="cg", vss="vss", pc="pc", vdd="vdd"),  # xcpre 25, xccg 30, xcpc 32
           member(res_high_po(layout, 0.35, 50, 20), r0="fb", r1="pre", b="vss"),  # xrf0..19
-          member(res_high_po(layout, 0.35, 51.65, 20), r0="zero", r1="pre", b="vss"),  # xrpz0..19
-          member(res_high_po(layout, 0.35, 51.85), r0="fpa", r1="pre", b="vss"),  # xrfp0
-          member(res_high_po(layout, 0.35, 51.85), r0="fpa", r1="pre", b="vss"),  # xrfp1
+          member(res_high_po(layout, 0.35, 52.35, 20), r0="zero", r1="pre", b="vss"),  # xrpz0..19
+          member(res_high_po(layout, 0.35, 52.5), r0="fpa", r1="pre", b="vss"),  # xrfp0
+          member(res_high_po(layout, 0.35, 52.5), r0="fpa", r1="pre", b="vss"),  # xrfp1
           member(res_high_po(layout, 0.35, 30), r0="vddin", r1="icr", b="vss"),  # xricb
           member(res_high_po(layout, 0.35, 16), r0="vdd", r1="vlr", b="vss"),  # xrlr
           member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vddin", b="vddin"),  # xswc
