@@ -79,7 +79,7 @@ xldc1 pre pc pl vdd sky130_fd_pr__pfet_01v8 w=800 l=0.5 nf=80 ad=116 as=118.9 pd
 
 * load boost, holds the load source at about 0.12 v below vdd, tracking vdd, so that the cascode
 * keeps its vds at ff, 70 c, where pre sits only 0.28 v below vdd
-xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=16 $ 10 ua through 16 kohm sets vds of the load source, 3 to 5 ut above its saturation
+xrlr vdd vlr vss sky130_fd_pr__res_high_po w=0.35 l=13 $ 10 ua through 13 kohm sets vds of the load source; 16 kohm left the load cascode so little room at ff, 70 c that the calibration gain rose 1.1 % by 100 fc
 xlrs vlr ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ reference current for xrlr
 xlpt0 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 100 ua tail
 xlpt1 lt ib vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58

@@ -671,7 +671,7 @@ def preamp(layout):
           member(res_high_po(layout, 0.35, 52.5), r0="fpa", r1="pre", b="vss"),  # xrfp0
           member(res_high_po(layout, 0.35, 52.5), r0="fpa", r1="pre", b="vss"),  # xrfp1
           member(res_high_po(layout, 0.35, 30), r0="vddin", r1="icr", b="vss"),  # xricb
-          member(res_high_po(layout, 0.35, 16), r0="vdd", r1="vlr", b="vss"),  # xrlr
+          member(res_high_po(layout, 0.35, 13), r0="vdd", r1="vlr", b="vss"),  # xrlr
           member(mos(layout, PFET, 100, 0.15, 10), dA="ccb", gA="pmc", s="vddin", b="vddin"),  # xswc
           member(mos(layout, PFET, 8, 0.15, 2), dA="pmc", gA="pm", s="vddin", b="vddin"),  # xdcp
           member(mos(layout, NFET, 4, 0.15), dA="pmc", gA="pm", s="vss", b="vss"),  # xdcn
