@@ -23,28 +23,28 @@ xmpn pdiode ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8
 xmpd pdiode pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 xmpf vrep pdiode vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16 $ 10 ua for the follower, saturated down to 0.3 v at ff, 70 c
 
-* divider, units of twice the pzc unit length so k = 12/23 exactly
-* copy of rpz + r1, 23 units
-xra1 vrep a1 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra2 a1 a2 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra3 a2 a3 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra4 a3 a4 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra5 a4 a5 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra6 a5 a6 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra7 a6 a7 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra8 a7 a8 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra9 a8 a9 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra10 a9 a10 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra11 a10 a11 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra12 a11 a12 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra13 a12 a13 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra14 a13 a14 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra15 a14 a15 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra16 a15 a16 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra17 a16 a17 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra18 a17 a18 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra19 a18 a19 vss sky130_fd_pr__res_high_po w=0.35 l=100
-xra20 a19 a20 vss sky130_fd_pr__res_high_po w=0.35 l=100
+* divider, units of twice the length of rpz's and r1's units so k = 12/23 exactly
+* copy of rpz + r1, 20 units for rpz and 3 for r1
+xra1 vrep a1 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra2 a1 a2 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra3 a2 a3 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra4 a3 a4 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra5 a4 a5 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra6 a5 a6 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra7 a6 a7 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra8 a7 a8 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra9 a8 a9 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra10 a9 a10 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra11 a10 a11 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra12 a11 a12 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra13 a12 a13 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra14 a13 a14 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra15 a14 a15 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra16 a15 a16 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra17 a16 a17 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra18 a17 a18 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra19 a18 a19 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
+xra20 a19 a20 vss sky130_fd_pr__res_high_po w=0.35 l=104.7
 xra21 a20 a21 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xra22 a21 a22 vss sky130_fd_pr__res_high_po w=0.35 l=100
 xra23 a22 vref vss sky130_fd_pr__res_high_po w=0.35 l=100
