@@ -5,7 +5,7 @@ Saprel decay: preamplifier decay after a small pulse in each mode, beside Rpz Cp
 .include ../circuits/saprel.spice
 .param cdet=10p phys=0 q=20f tpulse=200n vbl=0.4
 .option num_threads=1 reltol=1e-5
-.save v(xdut.pre) i(vzero)
+.save v(xdut.pre) i(vzero) v(in) v(vdd) v(xdut.xpreamp.pl)
 
 * the drawn Rpz and Cpz, in a second preamplifier with its amplifier off, driven at pre with the
 * zero node held at ground, so that the current in vzero is the transfer admittance 1/Rpz + s Cpz
@@ -30,6 +30,10 @@ set reference = "$&rpz_cpz_ns"
 op
 let leakage = 1e12 * (abs(@m.xdut.xpreamp.xon.msky130_fd_pr__nfet_01v8[id]) + abs(@m.xdut.xpreamp.xop.msky130_fd_pr__pfet_01v8_lvt[id]))
 echo "overload_leakage_pa = $&leakage"
+let in_level = v(in)
+echo "in_level_v = $&in_level"
+let load_drop = v(vdd) - v(xdut.xpreamp.pl)
+echo "load_source_drop_v = $&load_drop"
 
 * decay of pre, a straight line fitted to its logarithm from 150 ns to 1.65 us after the pulse
 * (samples 700 to 3700 of the 0.5 ns grid); 20 fC in calibration and 0.8 pC in physics mode keep

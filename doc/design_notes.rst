@@ -195,6 +195,28 @@ Overload at every charge, attempt 3: Cc shorted in calibration mode
    least 111 mV, ccb at most 7.1 mV above vdd). 4 units left 1.0 % at ff_hot and 2 units reversed the
    difference.
 
+Calibration gain rising with charge
+   Symptom: with the reverse comparator in place the calibration-mode peak per femtocoulomb rose
+   with the charge, by 1.1 % at 100 fC at ff_hot, 100 pF and 0.9 % at tt (calibration-range bench
+   on the extraction), so the 1 % range ended at 40 to 109 fC. Cause: the comparator pair's tail
+   follows pre while both devices conduct, and the in-side device's gate capacitance then puts a few
+   femtofarads across Cf; once a shower cuts the pre-side device off the tail follows in alone and
+   that capacitance leaves Cf, so the gain rises with the swing. Without the comparator the rise
+   at tt was 0.16 %. Fix: the in-side gate takes fb through 1 MOhm and 2.5 pF (2.5 us), which the
+   slow movement of in at rest passes and a shower does not. The rest of the rise at ff_hot came
+   from the load cascode, whose room at rest is only 0.16 V there, so its output conductance falls
+   as pre swings down; the load source's reference resistor went from 16 to 13 kOhm. The range is
+   then at least 130 fC at every corner (development runs on the extraction), limited at ss_cold by
+   the forward path.
+
+Baseline offset after Rpz moved into the preamplifier
+   Symptom: the untrimmed baseline rose by about 10 mV at tt and 7.6 mV at ss_cold with no
+   mismatch, and the search ended two codes lower than before (channel bench on the extraction).
+   Cause: Rpz's units were lengthened from 50 to 52.35 um for the wiring on fb, while the baseline
+   reference's copy of Rpz + R1 kept units of 100 um, so its ratio k no longer matched the shaper's.
+   Fix: the copy's Rpz part uses units of 104.7 um; the untrimmed figure at ss_cold is back to
+   4.0 mV (4.3 mV before).
+
 Wire load on the zero node
    Symptom: recovery_cal at ss_cold is 0.60 and 0.71 % (10 and 100 pF) and recovery_phys 0.56 and
    0.50 %, against 0.27 and 0.42 % and 0.28 and 0.41 % in the run of fe91df7, and the model's
