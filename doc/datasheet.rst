@@ -4,7 +4,7 @@ Saprel datasheet
 Saprel is one readout channel for a DC-coupled silicon strip of 10 to 100 pF, delivered as SKY130
 IP at 1.8 V. A folded-cascode charge-sensitive preamplifier integrates the strip current on a
 feedback capacitor. The capacitor switches between a calibration gain for single MIPs (0.5 pF,
-1 MOhm) and a physics gain for showers up to 10 pC (20.5 pF, 24.7 kOhm). A pole-zero network
+1 MOhm) and a physics gain for showers up to 10 pC (about 20.9 pF, 26 kOhm). A pole-zero network
 cancels the 500 ns preamplifier decay and forms the differentiator of a first-order CR-RC shaper.
 The shaper's integrator drives the output through a Miller-compensated class-A buffer into a 2 pF
 sampling load. At power-up, and after every change of mode, a 5-bit successive-approximation
@@ -18,27 +18,38 @@ The input device is a low-threshold PMOS of 6000 um by 0.5 um at 3.2 mA, with it
 supply port of its own (vddin) that the board decouples to the strip's return. An input cascode
 keeps the folding node free of the input device's output conductance. The folding node sits at
 about 0.33 V, held there by a gain-boosted low-threshold NMOS cascode, and the load is a cascoded
-PMOS source whose own boost holds it 0.12 V below vdd. pre, the high-impedance node, drives the
-pole-zero network directly. The open-loop gain is 79 to 82 dB, so that in calibration mode at
-100 pF less than 5 % of the charge stays on the strip.
+PMOS source whose own boost holds it 0.135 to 0.153 V below vdd. pre, the high-impedance node, drives the
+pole-zero network, whose Rpz and Cpz are drawn in the preamplifier's feedback array beside Rf and
+Cf, and whose zero node goes to R1 and the shaper. In calibration mode three Rf units load pre
+(through Cc's short, below), which puts the amplifier's low-frequency pole near the 500 ns decay
+so that the decay does not depend on the strip; the open-loop gain at 10 kHz is then 70.9 to 75.1 dB.
 
-In physics mode the in-side switch xswi adds Cf_phys (twenty 1 pF units) and its resistor, and a
-switch ties the bottom plate of a 62 pF compensation capacitor Cc on pre to vddin, so that the
-loop keeps its phase margin at 10 pF. In calibration mode that plate is held at vddin only
-through a weak pull-up, so Cc leaves pre alone above 10 kHz and no charge moves through it at a
-mode change. The plate is on vddin rather than vdd because the charge that Cc carries as pre
-swings then comes from vddin while the input devices give up the same current, which keeps a
-shower off a vddin wire that other channels share.
+In physics mode the in-side switch xswi adds Cf_phys (160 units of Cf's 0.128 pF) and its
+resistor, and a switch ties the bottom plate of a 41 pF compensation capacitor Cc on pre to vddin,
+so that the loop keeps its phase margin at 10 pF. The plate is on vddin rather than vdd because the
+charge that Cc carries as pre swings then comes from vddin while the input devices give up the
+same current, which keeps a shower off a vddin wire that other channels share. In calibration mode
+a small transmission gate shorts Cc, so its plate follows pre and never rises above the supply,
+however far an overload lifts pre. The short carries Cc's own charge round the loop of Cc and the
+gate, which pre does not see, and Cc is empty within a few hundred nanoseconds of a change to
+calibration mode.
 
-In calibration mode a 10 pC shower is far beyond the 0.5 pF feedback, and an overload path keeps
-the preamplifier inside its loop. An NMOS from in to pre conducts once pre falls below 0.6 V, and a
-long PMOS the other way conducts once pre rises 0.3 V above in. Their gates sit on fixed levels
-from replicas of the path device and of the input branch, so their capacitance is not across Cf,
-and at rest they pass picoamperes. A fold limit takes the input devices' current from vddin once
-they are cut off, so the folding node stays up, the boost amplifiers stay within their range and
-vddin carries nearly the same current through a shower. In physics mode both overload devices are
-parked off. After 10 pC in calibration mode the output is back within 1 % of its peak 0.39 to
-0.62 us after the pulse (the dead time, 10 and 100 pF over the three corners).
+In calibration mode a shower is far beyond the 0.5 pF feedback, and two overload paths keep the
+preamplifier inside its loop. An NMOS from in to pre, its gate on a replica level, conducts once
+pre falls below 0.6 V and drains in. A comparator of pre against in (an NMOS pair with a 2:1 mirror
+and two gain stages) closes a 20 um PMOS switch from pre to in once pre stands about 25 mV above
+in, so that the load current refills in after a negative charge, or after the forward path has
+taken a little too much, within nanoseconds. The comparator's in side sees fb through a 2.5 us
+filter, so that the pair puts no signal-dependent capacitance across Cf. At rest both paths pass
+picoamperes. A fold limit takes the input devices' current from vddin once they are cut off, so
+the folding node stays up, the boost amplifiers stay within their range and vddin carries nearly
+the same current through a shower. It costs 0.15 to 1.0 dB of open-loop gain (a development run of the
+loop bench without it) and 0.06 % at tt to 1.6 % at ff_hot of the output noise power (its device and bias in the noise
+bench of the run). In physics mode both paths are parked off. After any charge from 0.5 to 10 pC,
+or -0.3 and -1 pC, the output is back within 1 % of its peak 0.25 to 0.69 us after the pulse (the
+dead time, 10 and 100 pF over the three corners), and the load boost's output pc stays at least
+220 mV above ground. The calibration gain stays within 1 % of its 4 fC value up to 129 fC
+(ss_cold, where the forward path's level sets it, and more than 280 fC at the other corners).
 
 The shaper's reference vref comes from baseline_ref, a replica of the preamplifier's input branch
 followed by a divider made of scaled copies of the pole-zero and shaper resistors. The output
@@ -47,9 +58,10 @@ removes mismatch and leakage. The DAC steps the output by 4 mV a code, around a 
 and a half-LSB cell is on during the search so that the trimmed baseline lies within half a step
 of vbl.
 
-The drawn preamplifier (``layout/preamp.py``, 386.6 by 548.3 um, 212,000 um2) contains the
-amplifier with its feedback array, switches, overload path and compensation. Cf's four units sit in the
-middle of the Cf_phys array inside a ring of dummies, every matched pair is interdigitated or in
+The drawn preamplifier (``layout/preamp.py``, 368.6 by 570.1 um, 210,100 um2) contains the
+amplifier with its feedback array, switches, overload paths and compensation. The feedback array
+is a grid of 7.8 um units under one top plate: Cf's four units and Cpz's four sit in two identical
+clusters, each in a ring of dummies with its own shielded line, inside the 160 units of Cf_phys; every matched pair is interdigitated or in
 common centroid, and the input device's fingers form one array with dummies at both ends. Its
 large bias filters (``preamp_filter``) stay a schematic cell.
 
@@ -154,15 +166,15 @@ Modes and sequences
      - Use
    * - 1
      - either
-     - physics (20.5 pF, 24.7 kOhm)
+     - physics (about 20.9 pF, 26 kOhm)
      - power-up and mode change, the strip charges in about 3 us at 100 pF
    * - 0
      - 0
-     - calibration (0.5 pF, 1 MOhm), overload path armed
+     - calibration (0.5 pF, 1 MOhm), overload paths armed, Cc shorted
      - single MIPs
    * - 0
      - 1
-     - physics, overload path off
+     - physics, overload paths off
      - showers up to 10 pC
 
 Under reset settle is high, the code is 16 and phys is 0. At the first falling clock edge after
@@ -237,31 +249,30 @@ Operating conditions
      - pF
 
 Both supplies must be up before rst_n rises. A supply that comes up 10 us late leaves in hundreds
-of millivolts from its level when the search starts. A white noise density on vddin of 1.36, 1.32
-and 1.51 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is
-why vddin must stay below 0.6 nV per root Hz.
+of millivolts from its level when the search starts. A white noise density on vddin of 1.43, 1.39 and 1.61
+nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is why vddin
+must stay below 0.6 nV per root Hz.
 
 Channels on one chip may share vddin and vss only through at most 0.01 Ohm and 0.1 nH. With that
-shared impedance a 10 pC shower in one channel puts 1.51 to 1.95 fC on a quiet neighbour in
-calibration mode and 4.11 to 6.52 fC in physics mode, and with 0.1 Ohm and 1 nH 4.52 to 5.89 fC and
-4.26 to 6.62 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling
-capacitor of 10 mOhm at the pads; both impedances printed by the bench at the three corners).
-These figures are from ``signoff sim`` runs of the two-channel bench on the extraction with Cc's
-plate on vddin, made after the whole run that the electrical characteristics come from. Nearly
-all of the coupling is the change of the aggressor's vddin current while its input devices are
-cut off, because the quiet channel's input follows vddin at about 100 fC per mV. A shared vss wire
-adds almost nothing. The decoupling capacitor's series resistance is itself a shared impedance
-and alone gives about 1.8 fC in calibration mode (development runs with each channel on wires of
-its own), so each channel's vddin pad should have a capacitor of its own. A 6 pF capacitor inside the baseline reference keeps a neighbour's
-kicks on the shared vbl line out of vref.
+shared impedance a 10 pC shower in one channel puts 1.52 to 1.92 fC on a quiet neighbour in
+calibration mode and 4.58 to 7.29 fC in physics mode, and with 0.1 Ohm and 1 nH 4.49 to 5.78 fC and
+4.74 to 7.40 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling
+capacitor of 10 mOhm at the pads; both impedances printed by the bench at the three corners of the
+run). Nearly all of the coupling is the change of the aggressor's vddin current while its input
+devices are cut off, because the quiet channel's input follows vddin (29, 37 and 42 fC per mV at the
+three corners, supply bench). A shared vss wire adds almost nothing. The decoupling capacitor's
+series resistance is itself a shared impedance and alone gives about 1.8 fC in calibration mode
+(development runs with each channel on wires of its own, made before the present overload paths),
+so each channel's vddin pad should have a capacitor of its own. A 6 pF capacitor inside the
+baseline reference keeps a neighbour's kicks on the shared vbl line out of vref.
 
 Electrical characteristics
 --------------------------
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
-signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit fe91df7 (the run of
-c34c4de gave the same figures), with the preamplifier simulated from its extracted layout
+signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit bbc41da, with the
+preamplifier simulated from its extracted layout
 (capacitance only) and every other block from its schematic. In the Source column, extracted means the channel with the extracted preamplifier and the other
 blocks as schematics, and schematic means a bench without the preamplifier. Model figures come
 from the model bench of the same run, whose parameters are block simulations at the same corner.
@@ -281,7 +292,7 @@ trim_sar is simulated in Icarus around the real-number models of the DAC and the
 self-checking testbench: starting offsets across the DAC's range and beyond it in quarter steps at
 five comparator offsets, all 32 decision sequences, reset at every stage of a search, a stopped
 clock, and mode requests at every clock of a search and of a previous change. In the run of
-fe91df7 it made 89,701 checks with no failure, and the reset test left none of its outputs
+bbc41da it made 89,701 checks with no failure, and the reset test left none of its outputs
 unknown in 83 checks. The stock OpenROAD flow for sky130hd places and routes it (about 90 cells
 on a 60 by 60 um die) with no detailed-route violation. With a 5 % derate, each corner timed with
 its own Liberty, the worst setup slack is 19.3 ns at slow and 19.8 ns at fast, and the worst hold
@@ -328,33 +339,35 @@ gains, both amplifiers folded cascodes with active loads. At 1.8 V four things h
 
 Physics feedback capacitance. The original used about 10 pF in physics mode. At 1.8 V the
 preamplifier's core node can fall only about 0.5 V at ss, 0 C, 1.62 V before the NMOS cascode
-leaves saturation, so 10 pC needs about 20 pF. Saprel uses 20.5 pF (Cf_phys and Cf) with 24.7 kOhm,
-which keeps the 500 ns decay of calibration mode. The linearity row holds at 0.28 % at the worst
-corner, and the cascode keeps at least 142 mV of Vds above Vdsat at the bottom of the 10 pC swing
+leaves saturation, so 10 pC needs about 20 pF. Saprel uses about 20.9 pF (Cf_phys and Cf, 164 units
+of 7.8 um) with a resistor of two 52.5 um units beside Rf, about 26 kOhm, which keeps the 500 ns
+decay of calibration mode. The linearity row holds at 0.16 % at the worst
+corner, and the cascode keeps at least 146 mV of Vds above Vdsat at the bottom of the 10 pC swing
 at ss_cold.
 
 Open-loop gain for calibration mode. The original's analysis (section 2.1) notes that with
 Cf near 400 fF and a preamplifier gain below 1000, part of the charge is lost to a 100 pF sensor,
 so the calibration amplitude and peaking time depend on the capacitance. The loss is about
-Cdet / (A Cf). With Cf = 0.5 pF and 100 pF it is 20 % at a gain of 1000, so Saprel needs about
-80 dB to keep the 100 pF gain within a few per cent of the 10 pF gain. A folded cascode at 1.8 V
-cannot stack devices for that gain, so both cascodes are gain-boosted, and the open-loop gain is
-79 to 82 dB. The calibration gain at 100 pF is 0.90 to 0.98 of that at 10 pF.
+Cdet / (A Cf), with A the gain at the signal's frequencies. A folded cascode at 1.8 V cannot stack
+devices for a high gain, so both cascodes are gain-boosted. Saprel then spends part of the
+low-frequency gain on purpose: a conductance at pre sets the amplifier's pole near the 500 ns decay,
+so that the decay, and with it the pole-zero cancellation, does not move with the strip, and the
+gain at 10 kHz is 70.9 to 75.1 dB. The calibration gain at 100 pF is 0.90 to 0.97 of that at 10 pF.
 
 Low-threshold input device. At 1.8 V the input device's Vsg sets the input level, and that level
 with the folding node's must leave the input cascode, the cascode and the sinks in saturation at
 ss, 0 C. A regular PMOS, with its higher threshold, would take in lower by the difference and
-leave too little room above the folding node. The low-threshold PMOS keeps in at 1.03 V at
+leave too little room above the folding node. The low-threshold PMOS keeps in at 0.993 V at
 ss_cold. It also runs near gm/Id of 13 at 3.2 mA, which is what the 0.5 fC noise figure at 100 pF
 needs.
 
 Headroom of the folded cascode. The 0.35 um design had 3.3 V to share among the input device,
 the folding sink, the cascode and the load. At 1.8 V the folding node is held at 0.33 V, the sinks
 carry 0.1 V of degeneration, the cascode is a low-threshold NMOS, the load source is held only
-0.12 V below vdd by its own boost, and no follower sits between the core node and its loads. The
+0.135 to 0.153 V below vdd by its own boost, and no follower sits between the core node and its loads. The
 measured prototype (LumiCal readout architecture and design, the front-end measurements)
-reported 0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.34 to
-0.45 fC at 100 pF and its power is 8.72 mW.
+reported 0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.36 to
+0.46 fC at 100 pF and its power is 8.70 mW.
 
 Open items
 ----------
@@ -371,23 +384,23 @@ stretch row.
      - Reason
    * - quiet neighbour after 10 pC in calibration mode, shared vddin and vss wires of 0.1 Ohm and
        1 nH
-     - 4.52 to 5.89 fC (limit 2)
+     - 4.49 to 5.78 fC (limit 2)
      - The aggressor's input devices are cut off for the tens of nanoseconds before the fold limit
        takes their current over, and the signal charge itself returns through vddin, to which the
-       quiet channel's input responds at about 100 fC per mV. With 0.01 Ohm and 0.1 nH the row
-       holds at every corner (1.51 to 1.95 fC).
+       quiet channel's input responds. With 0.01 Ohm and 0.1 nH the row holds at every corner (1.52
+       to 1.92 fC).
    * - peaking time within 10 % of 70 ns (stretch)
-     - up to 57, 76 and 47 % off at tt, ss_cold and ff_hot (111, 124 and 104 ns at 100 pF)
+     - up to 67, 87 and 56 % off at tt, ss_cold and ff_hot (117, 131 and 110 ns at 100 pF)
      - The buffer's 1 pF Miller capacitor and 1.3 pF at pre, kept for noise and for the phase
-       margin at 10 pF, lengthen the pulse. A 2-bit setting of the shaping constants, chosen at
-       power-up, would be needed to hold it at every corner.
-   * - decay of pre against Rpz Cpz (stretch)
-     - 1.2 to 3.0 % over both modes, 10 and 100 pF
-     - Cpz has a fifth unit for the drawn wiring across Cf, which does not follow the capacitor
-       corners, while the small unit follows them more than the 7.8 um ones. Drawing Cpz and Rpz
-       in the feedback array, so that their wiring matches, is the remaining step.
+       margin at 10 pF, lengthen the pulse. A setting of the shaping constants, chosen at power-up,
+       would be needed to hold it at every corner.
+   * - overload and calibration range in the model
+     - not modelled
+     - The real-number model has no floor or ceiling on pre and no overload path, so its sweeps
+       say nothing about showers closer together than the recovery time or about the calibration
+       range.
    * - noise share of the input device
-     - 25 % of the output noise power at ff_hot
+     - 22.6 % of the output noise power at ff_hot
      - The aim of 40 % is not reached. The folding sinks, the pole-zero and shaper resistors and
        the DAC carry the rest. The ENC rows are met.
    * - timing corners of the trim logic

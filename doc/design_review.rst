@@ -6,11 +6,13 @@ review added the trim-noise case (N1). Cases C1 to C8 come from a review of the 
 A1 to A4 from a review, by reading and short runs, of the change that gave the input devices a
 supply port of their own and a cascode. D1 to D3 come from a review of the whole channel once the
 specification was built (overload, two channels on one supply, the pole-zero match on the drawn
-feedback). Each row gives the failing case found in the plan, its
-severity, what the design does about it, and the bench or run that shows the result. Figures of R and N rows
-are from the schematic of the first cut; figures of C and A rows are from the whole ``signoff run``
-of ``signoff/saprel.toml`` with the extracted preamplifier and the other blocks as schematics,
-unless a development run is named.
+feedback), and E2 to E5 from a review of the overload scheme (overload at every charge and sign,
+the calibration range, figures that the change left behind). Each row gives the failing case found
+in the plan, its severity, what the design does about it, and the bench or run that shows the
+result. Figures of R and N rows are from the schematic of the first cut; figures of C and A rows
+are from the whole ``signoff run`` of ``signoff/saprel.toml`` with the extracted preamplifier and
+the other blocks as schematics, unless a development run is named. Figures of D and E rows named
+"the run of bbc41da" are from the whole run that ``.ci/run`` made on a clean clone of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -153,13 +155,14 @@ unless a development run is named.
      - A change of phys while running gives a rail-to-rail false pulse, and Cc's bottom plate
        recharged through a weak pull-up only.
      - fails recovery after a mode change
-     - Cc's plate stays at vddin in both modes. trim_sar takes the mode request through a two-flop
-       synchroniser, raises settle and drops done on a change, applies phys one clock later,
-       holds settle for five clocks and trims again as after reset, so that the feedback
-       switches move only at settle's edges while done is low.
-     - mode bench, 100 pF, 10 nA, tt, ss_cold, ff_hot: baseline error after the new trim 2.03,
-       1.30, 0.42 mV (to physics) and 0.94, 0.24, 0.30 mV (to calibration); out within 0.26 mV
-       of its level from 0.5 to 30 us after done. Within the first 0.5 us after done out still
+     - Cc's plate is held at vddin in physics mode and, since the overload change (E2), Cc is
+       shorted in calibration mode, so its charge moves only at settle's edges. trim_sar takes the
+       mode request through a two-flop synchroniser, raises settle and drops done on a change,
+       applies phys one clock later, holds settle for five clocks and trims again as after reset,
+       so that the feedback switches move only at settle's edges while done is low.
+     - mode bench, 100 pF, 10 nA, tt, ss_cold, ff_hot, in the run of bbc41da: baseline error after
+       the new trim 1.98, 1.36, 0.43 mV (to physics) and 1.23, 0.10, 0.09 mV (to calibration); out
+       within 0.30 mV of its level from 0.5 to 30 us after done. Within the first 0.5 us after done out still
        moves by 2.5 to 8.3 mV while it reaches the last code (design notes).
    * - C8
      - The baseline reference left -19 to -32 mV at the reset code before mismatch.
@@ -201,13 +204,10 @@ unless a development run is named.
        off in physics mode, and a fold limit that takes the input devices' current from vddin once
        cg rises 0.25 V above its rest level. The clamp is removed.
      - recovery bench in the clean-clone run of fe91df7: recovery_cal 0.007 and 0.117 % at tt,
-       0.270 and 0.416 % at ss_cold, 0.294 and 0.012 % at ff_hot (10 and 100 pF, extracted); dead
-       time 391 to 622 ns; overload_leakage 3.3 to 29.9 pA; recovery_phys at most 0.41 %; the
+       0.270 and 0.416 % at ss_cold, 0.294 and 0.012 % at ff_hot (10 and 100 pF, extracted); the
        fault that draws the forward threshold resistor too short fails recovery_cal. The first
        clamp's failure was reproduced on its extraction with internal nodes saved (design notes).
-       Fixed, except that ccb, which stays within 0.12 mV of vdd in the other cases, rises 119 mV
-       above vdd at ss_cold, 10 pF (cal_ccb_rise_mv), where in is drained about 10 mV below rest
-       and pre follows it up.
+       ccb's rise above vdd that this scheme left is fixed under E2 and E3.
    * - D2
      - Two channels on one vddin and one vss bond wire (0.1 Ohm, 1 nH), vdd and vbl shared: a
        10 pC shower in one channel moves the other by about 15 fC in calibration mode and 43 fC in
@@ -217,17 +217,66 @@ unless a development run is named.
        limit holds most of vddin's current through a shower; Cc's plate on vddin keeps the charge
        that Cc carries in physics mode off vddin's wire. The coupling left is the aggressor's
        vddin current in calibration mode (design notes, three attempts).
-     - two-channel bench (neighbour_cal, neighbour_phys, and neighbour_cal_small and
-       neighbour_phys_small at 0.01 Ohm and 0.1 nH), signoff sim runs at each corner: 5.60, 5.89
-       and 4.52 fC in calibration mode, open in the pending list, and 5.51, 4.26 and 6.62 fC in
-       physics mode (tt, ss_cold, ff_hot); 1.92, 1.95 and 1.51 fC and 5.37, 4.11 and 6.52 fC at
-       the smaller impedance, which the datasheet states as the largest that channels may share.
+     - two-channel bench in the run of bbc41da: neighbour_cal 5.52, 5.78 and 4.49 fC (tt,
+       ss_cold, ff_hot), open in the pending list after three attempts (design notes);
+       neighbour_phys 6.06, 4.74 and 7.40 fC, met; with 0.01 Ohm and 0.1 nH (neighbour_cal_small,
+       neighbour_phys_small, printed) 1.92, 1.92 and 1.52 fC and 5.92, 4.58 and 7.29 fC, which the
+       datasheet states as the largest impedance that channels may share. Open.
    * - D3
      - The pole-zero network matched a schematic Cf; on the extraction the calibration decay was 13
        to 15 % longer than Rpz Cpz.
      - fails recovery_cal; each MIP carries a tail into the next bunch
-     - Clamp removed, a fifth Cpz unit of 4.4 um for the drawn wiring across Cf, the physics
-       resistor lengthened with it.
-     - decay bench in the run of fe91df7: pz_decay_match 1.17, 2.96 and 2.35 % (tt, ss_cold,
-       ff_hot, worst of both modes at 10 and 100 pF, extracted). recovery_cal holds. Open: the
-       row stays a stretch row, since the wiring across Cf does not follow the capacitor corners.
+     - Cf_phys (160 units) and Cpz (4 units) drawn of Cf's 7.8 um unit in one array with Cf, Rpz
+       (20 units) beside Rf, so that Cpz's wiring copies Cf's; Rpz and the physics resistor
+       lengthened for the overload devices' wiring on fb, which zero lacks; Cc cut to 41 pF and a
+       conductance at pre in calibration mode (under E3), which take the dependence of the decay on
+       the strip out of both modes.
+     - decay bench in the run of bbc41da: pz_decay_match 0.72, 0.84 and 0.82 % (tt, ss_cold,
+       ff_hot, worst of both modes at 10 and 100 pF, extracted), now a binding row; recovery_cal
+       at most 0.75 % and recovery_phys at most 0.57 %, pole_zero_mismatch at most 0.16 % over 20
+       seeds. Fixed.
+   * - E2
+     - 3 pC in calibration mode at ss_cold, 100 pF: the forward path drains in 7 mV below rest, pre
+       rises past the load cascode to 1.50 V, pc pins at -5 mV and ccb reaches 2.13 V; 13 % is left
+       at 700 ns. Only 10 pC was tested.
+     - fails recovery at medium charges; ccb above vdd forward-biases its switch's junction
+     - A reverse path that catches the overshoot inside the loop (under E3), and Cc shorted in
+       calibration mode so that its plate follows pre instead of hanging on a pull-up to the supply.
+       The forward path is unchanged; a 4 um device overshot less but left 2.1 % after
+       10 pC at ff_hot (design notes, attempts 1 to 3).
+     - overload bench in the run of bbc41da, 0.5 to 10 pC at 10 and 100 pF: recovery_cal_charges at
+       most 0.11, 0.75 and 0.30 % (tt, ss_cold, ff_hot); overload_pc_floor at least 482, 220 and
+       762 mV; overload_ccb 0 mV in every case; dead time 254 to 691 ns (overload_dead_time,
+       printed); the overload fault still fails recovery_cal. Fixed.
+   * - E3
+     - The reverse path's threshold sat 0.3 V above in, above pre's ceiling at tt and ff_hot, and its
+       1/2 um device was weak; -1 pC at tt left 48 % at 700 ns with pc pinned and ccb 0.44 V above
+       vdd.
+     - fails recovery after a negative charge
+     - A comparator of pre against in (an NMOS pair with a 2:1 mirror, so about 25 mV) closes a
+       20 um low-threshold PMOS from pre to in; the in side sees fb through 1 MOhm and 2.5 pF so
+       that the pair puts no signal-dependent capacitance across Cf; parked in physics mode. The
+       Cc short changed the amplifier's phase at the decay, so 3 Rf units from Cc's plate to vddin
+       load pre in calibration mode and keep the decay independent of the strip.
+     - overload bench in the run of bbc41da, -0.3 and -1 pC: recovery_cal_negative at most 0.11,
+       0.89 and 0.10 %; pc and ccb as under E2; overload_leakage 0.00004, 7.3 and 6.2 pA. Fixed.
+   * - E4
+     - The forward path's threshold sits 0.30 V below pre's rest at ss_cold, so the calibration
+       gain falls 1.9 % at 160 fC at 100 pF; neither the datasheet nor the model said so.
+     - calibration-mode amplitudes above about 100 fC read low
+     - Calibration-range bench and row (the largest charge within 1 % of the line through the 4 fC
+       gain). The bench also showed the gain rising with charge, by the comparator pair's
+       capacitance and the load cascode's room at ff_hot, mended by the pair's filter and a 13 kOhm
+       load reference (design notes). The model does not carry the limit yet.
+     - calrange bench in the run of bbc41da: cal_range 311, 129 and 281 fC at the worst strip (tt,
+       ss_cold, ff_hot; at ss_cold the forward path sets it, elsewhere at least 280 fC); the
+       datasheet gives the range per corner. Fixed, except for the model.
+   * - E5
+     - Figures left behind by the overload change: 79 to 82 dB of open-loop gain, 24.7 kOhm for the
+       physics resistor, the load source 0.12 V below vdd, in at 1.03 V at ss_cold, and no word on the
+       fold limit's cost.
+     - datasheet figures that the design no longer has
+     - The datasheet takes them from the run, by rows that print them (open_loop_gain,
+       load_source_drop, input_level), and gives the fold limit's cost from its noise share in the
+       run and a development run of the loop bench without it.
+     - run of bbc41da and the datasheet's Design section. Fixed.
