@@ -14,56 +14,55 @@ finds the output at the baseline target.
 Design
 ------
 
-The input device is a low-threshold PMOS of 6000 um by 0.5 um at 3.2 mA, with its source on a
-supply port of its own (vddin) that the board decouples to the strip's return. An input cascode
-keeps the folding node free of the input device's output conductance. The folding node sits at
-about 0.33 V, held there by a gain-boosted low-threshold NMOS cascode, and the load is a cascoded
-PMOS source whose own boost holds it 0.135 to 0.153 V below vdd. pre, the high-impedance node, drives the
-pole-zero network, whose Rpz and Cpz are drawn in the preamplifier's feedback array beside Rf and
-Cf, and whose zero node goes to R1 and the shaper. In calibration mode three Rf units load pre
-(through Cc's short, below), which puts the amplifier's low-frequency pole near the 500 ns decay
-so that the decay does not depend on the strip; the open-loop gain at 10 kHz is then 70.9 to 75.1 dB.
+The input device is a low-threshold PMOS of 6000 um by 0.5 um at 3.2 mA, with its source on a supply
+port of its own (vddin) that the board decouples to the strip's return. An input cascode keeps the
+folding node free of the input device's output conductance. The folding node sits at about 0.33 V,
+held there by a gain-boosted low-threshold NMOS cascode, and the load is a cascoded PMOS source
+whose own boost holds it 0.135 to 0.153 V below vdd. pre, the high-impedance node, drives the pole-
+zero network, whose Rpz and Cpz are drawn in the preamplifier's feedback array beside Rf and Cf, and
+whose zero node goes to R1 and the shaper. In calibration mode three Rf units load pre (through Cc's
+short, below), which puts the amplifier's low-frequency pole near the 500 ns decay so that the decay
+does not depend on the strip; the open-loop gain at 10 kHz is then 70.9 to 75.1 dB.
 
-In physics mode the in-side switch xswi adds Cf_phys (160 units of Cf's 0.128 pF) and its
-resistor, and a switch ties the bottom plate of a 41 pF compensation capacitor Cc on pre to vddin,
-so that the loop keeps its phase margin at 10 pF. The plate is on vddin rather than vdd because the
-charge that Cc carries as pre swings then comes from vddin while the input devices give up the
-same current, which keeps a shower off a vddin wire that other channels share. In calibration mode
-a small transmission gate shorts Cc, so its plate follows pre and never rises above the supply,
-however far an overload lifts pre. The short carries Cc's own charge round the loop of Cc and the
-gate, which pre does not see, and Cc is empty within a few hundred nanoseconds of a change to
-calibration mode.
+In physics mode the in-side switch xswi adds Cf_phys (160 units of Cf's 0.128 pF) and its resistor,
+and a switch ties the bottom plate of a 41 pF compensation capacitor Cc on pre to vddin, so that the
+loop keeps its phase margin at 10 pF. The plate is on vddin rather than vdd because the charge that
+Cc carries as pre swings then comes from vddin while the input devices give up the same current,
+which keeps a shower off a vddin wire that other channels share. In calibration mode a small
+transmission gate shorts Cc, so its plate follows pre and never rises above the supply, however far
+an overload lifts pre. The short carries Cc's own charge round the loop of Cc and the gate, which
+pre does not see, and Cc is empty within a few hundred nanoseconds of a change to calibration mode.
 
 In calibration mode a shower is far beyond the 0.5 pF feedback, and two overload paths keep the
-preamplifier inside its loop. An NMOS from in to pre, its gate on a replica level, conducts once
-pre falls below 0.6 V and drains in. A comparator of pre against in (an NMOS pair with a 2:1 mirror
-and two gain stages) closes a 20 um PMOS switch from pre to in once pre stands about 25 mV above
-in, so that the load current refills in after a negative charge, or after the forward path has
-taken a little too much, within nanoseconds. The comparator's in side sees fb through a 2.5 us
-filter, so that the pair puts no signal-dependent capacitance across Cf. At rest both paths pass
-picoamperes. A fold limit takes the input devices' current from vddin once they are cut off, so
-the folding node stays up, the boost amplifiers stay within their range and vddin carries nearly
-the same current through a shower. It costs 0.15 to 1.0 dB of open-loop gain (a development run of the
-loop bench without it) and 0.06 % at tt to 1.6 % at ff_hot of the output noise power (its device and bias in the noise
-bench of the run). In physics mode both paths are parked off. After any charge from 0.5 to 10 pC,
-or -0.3 and -1 pC, the output is back within 1 % of its peak 0.25 to 0.69 us after the pulse (the
-dead time, 10 and 100 pF over the three corners), and the load boost's output pc stays at least
-220 mV above ground. The calibration gain stays within 1 % of its 4 fC value up to 129 fC
-(ss_cold, where the forward path's level sets it, and more than 280 fC at the other corners).
+preamplifier inside its loop. An NMOS from in to pre, its gate on a replica level, conducts once pre
+falls below 0.6 V and drains in. A comparator of pre against in (an NMOS pair with a 2:1 mirror and
+two gain stages) closes a 20 um PMOS switch from pre to in once pre stands about 25 mV above in, so
+that the load current refills in after a negative charge, or after the forward path has taken a
+little too much, within nanoseconds. The comparator's in side sees fb through a 2.5 us filter, so
+that the pair puts no signal-dependent capacitance across Cf. At rest both paths pass picoamperes. A
+fold limit takes the input devices' current from vddin once they are cut off, so the folding node
+stays up, the boost amplifiers stay within their range and vddin carries nearly the same current
+through a shower. It costs 0.15 to 1.0 dB of open-loop gain (a development run of the loop bench
+without it) and 0.06 % at tt to 1.6 % at ff_hot of the output noise power (its device and bias in
+the noise bench of the run). In physics mode both paths are parked off. After any charge from 0.5 to
+10 pC, or -0.3 and -1 pC, the output is back within 1 % of its peak 0.25 to 0.69 us after the pulse
+(the dead time, 10 and 100 pF over the three corners), and the load boost's output pc stays at least
+220 mV above ground. The calibration gain stays within 1 % of its 4 fC value up to 129 fC (ss_cold,
+where the forward path's level sets it, and more than 280 fC at the other corners).
 
 The shaper's reference vref comes from baseline_ref, a replica of the preamplifier's input branch
 followed by a divider made of scaled copies of the pole-zero and shaper resistors. The output
 baseline therefore follows vbl, and not the supply, process or temperature, and the trim only
-removes mismatch and leakage. The DAC steps the output by 4 mV a code, around a mid code of 16,
-and a half-LSB cell is on during the search so that the trimmed baseline lies within half a step
-of vbl.
+removes mismatch and leakage. The DAC steps the output by 4 mV a code, around a mid code of 16, and
+a half-LSB cell is on during the search so that the trimmed baseline lies within half a step of vbl.
 
-The drawn preamplifier (``layout/preamp.py``, 368.6 by 570.1 um, 210,100 um2) contains the
-amplifier with its feedback array, switches, overload paths and compensation. The feedback array
-is a grid of 7.8 um units under one top plate: Cf's four units and Cpz's four sit in two identical
-clusters, each in a ring of dummies with its own shielded line, inside the 160 units of Cf_phys; every matched pair is interdigitated or in
-common centroid, and the input device's fingers form one array with dummies at both ends. Its
-large bias filters (``preamp_filter``) stay a schematic cell.
+The drawn preamplifier (``layout/preamp.py``, 368.6 by 570.1 um, 210,100 um2) contains the amplifier
+with its feedback array, switches, overload paths and compensation. The feedback array is a grid of
+7.8 um units under one top plate, in which Cf's four units and Cpz's four sit in two identical
+clusters, each in a ring of dummies with a shielded line of its own, inside the 160 units of
+Cf_phys. Every matched pair is interdigitated or in common centroid, and the input device's fingers
+form one array with dummies at both ends. Its large bias filters (``preamp_filter``) stay a
+schematic cell.
 
 .. image:: preamp_layout.png
    :width: 60 %
@@ -248,23 +247,23 @@ Operating conditions
      -
      - pF
 
-Both supplies must be up before rst_n rises. A supply that comes up 10 us late leaves in hundreds
-of millivolts from its level when the search starts. A white noise density on vddin of 1.43, 1.39 and 1.61
-nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is why vddin
-must stay below 0.6 nV per root Hz.
+Both supplies must be up before rst_n rises. A supply that comes up 10 us late leaves in hundreds of
+millivolts from its level when the search starts. A white noise density on vddin of 1.43, 1.39 and
+1.61 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is why
+vddin must stay below 0.6 nV per root Hz.
 
 Channels on one chip may share vddin and vss only through at most 0.01 Ohm and 0.1 nH. With that
 shared impedance a 10 pC shower in one channel puts 1.52 to 1.92 fC on a quiet neighbour in
 calibration mode and 4.58 to 7.29 fC in physics mode, and with 0.1 Ohm and 1 nH 4.49 to 5.78 fC and
-4.74 to 7.40 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling
-capacitor of 10 mOhm at the pads; both impedances printed by the bench at the three corners of the
-run). Nearly all of the coupling is the change of the aggressor's vddin current while its input
-devices are cut off, because the quiet channel's input follows vddin (29, 37 and 42 fC per mV at the
-three corners, supply bench). A shared vss wire adds almost nothing. The decoupling capacitor's
-series resistance is itself a shared impedance and alone gives about 1.8 fC in calibration mode
-(development runs with each channel on wires of its own, made before the present overload paths),
-so each channel's vddin pad should have a capacitor of its own. A 6 pF capacitor inside the
-baseline reference keeps a neighbour's kicks on the shared vbl line out of vref.
+4.74 to 7.40 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling capacitor
+of 10 mOhm at the pads; both impedances printed by the bench at the three corners of the run).
+Nearly all of the coupling is the change of the aggressor's vddin current while its input devices
+are cut off, because the quiet channel's input follows vddin (29, 37 and 42 fC per mV at the three
+corners, supply bench). A shared vss wire adds almost nothing. The decoupling capacitor's series
+resistance is itself a shared impedance and alone gives about 1.8 fC in calibration mode
+(development runs with each channel on wires of its own, made before the present overload paths), so
+each channel's vddin pad should have a capacitor of its own. A 6 pF capacitor inside the baseline
+reference keeps a neighbour's kicks on the shared vbl line out of vref.
 
 Electrical characteristics
 --------------------------
@@ -305,7 +304,7 @@ Curves
 
 The curves are drawn by ``scripts/plot_datasheet.py`` from the waveforms of ``make plots``
 (transistors, tt), ``make enc-sweep`` (transistors, tt) and ``make model-sweeps`` (model with the
-tt parameters).
+tt parameters), all three run on the circuits and layout of bbc41da.
 
 .. image:: datasheet_pulses.png
 
@@ -323,11 +322,11 @@ tt parameters).
 
 The long sweeps are recorded in the generated tables of the model sweeps and of ENC against strip
 capacitance, with their misses. On the model with the tt parameters, the mean sampled peak of
-4 fC arrivals at 100 pF moves by 1 % at a mean rate of 50 kHz, and 1000 power-up searches over
-drawn offsets and noise end at most 5.6 mV from vbl (sigma 1.7 mV), over the trim row's 5 mV,
-because the model decides without the comparator's input filter and so more noisily than the
-transistors. On the transistors at tt, the ENC is 0.22,
-0.25, 0.31 and 0.38 fC at 10, 33, 68 and 100 pF.
+4 fC arrivals at 100 pF moves by 0.64 % at a mean rate of 30 kHz and 1.3 % at 50 kHz, and 1000
+power-up searches over drawn offsets and noise end at most 5.3 mV from vbl (sigma 1.65 mV),
+over the trim row's 5 mV in 3 trials, because the model decides without the comparator's input filter and so more noisily
+than the transistors. On the transistors at tt, the ENC is 0.25, 0.28, 0.33 and 0.39 fC at 10, 33,
+68 and 100 pF.
 
 What the 1.8 V supply changed
 -----------------------------
@@ -338,21 +337,20 @@ cancellation and a first-order CR-RC shaper near 70 ns, with switched calibratio
 gains, both amplifiers folded cascodes with active loads. At 1.8 V four things had to change.
 
 Physics feedback capacitance. The original used about 10 pF in physics mode. At 1.8 V the
-preamplifier's core node can fall only about 0.5 V at ss, 0 C, 1.62 V before the NMOS cascode
-leaves saturation, so 10 pC needs about 20 pF. Saprel uses about 20.9 pF (Cf_phys and Cf, 164 units
-of 7.8 um) with a resistor of two 52.5 um units beside Rf, about 26 kOhm, which keeps the 500 ns
-decay of calibration mode. The linearity row holds at 0.16 % at the worst
-corner, and the cascode keeps at least 146 mV of Vds above Vdsat at the bottom of the 10 pC swing
-at ss_cold.
+preamplifier's core node can fall only about 0.5 V at ss, 0 C, 1.62 V before the NMOS cascode leaves
+saturation, so 10 pC needs about 20 pF. Saprel uses about 20.9 pF (Cf_phys and Cf, 164 units of 7.8
+um) with a resistor of two 52.5 um units beside Rf, about 26 kOhm, which keeps the 500 ns decay of
+calibration mode. The linearity row holds at 0.16 % at the worst corner, and the cascode keeps at
+least 146 mV of Vds above Vdsat at the bottom of the 10 pC swing at ss_cold.
 
-Open-loop gain for calibration mode. The original's analysis (section 2.1) notes that with
-Cf near 400 fF and a preamplifier gain below 1000, part of the charge is lost to a 100 pF sensor,
-so the calibration amplitude and peaking time depend on the capacitance. The loss is about
-Cdet / (A Cf), with A the gain at the signal's frequencies. A folded cascode at 1.8 V cannot stack
-devices for a high gain, so both cascodes are gain-boosted. Saprel then spends part of the
-low-frequency gain on purpose: a conductance at pre sets the amplifier's pole near the 500 ns decay,
-so that the decay, and with it the pole-zero cancellation, does not move with the strip, and the
-gain at 10 kHz is 70.9 to 75.1 dB. The calibration gain at 100 pF is 0.90 to 0.97 of that at 10 pF.
+Open-loop gain for calibration mode. The original's analysis (section 2.1) notes that with Cf near
+400 fF and a preamplifier gain below 1000, part of the charge is lost to a 100 pF sensor, so the
+calibration amplitude and peaking time depend on the capacitance. The loss is about Cdet / (A Cf),
+with A the gain at the signal's frequencies. A folded cascode at 1.8 V cannot stack devices for a
+high gain, so both cascodes are gain-boosted. Saprel then spends part of the low-frequency gain on
+purpose: a conductance at pre sets the amplifier's pole near the 500 ns decay, so that the decay,
+and with it the pole-zero cancellation, does not move with the strip, and the gain at 10 kHz is 70.9
+to 75.1 dB. The calibration gain at 100 pF is 0.90 to 0.97 of that at 10 pF.
 
 Low-threshold input device. At 1.8 V the input device's Vsg sets the input level, and that level
 with the folding node's must leave the input cascode, the cascode and the sinks in saturation at
@@ -361,13 +359,13 @@ leave too little room above the folding node. The low-threshold PMOS keeps in at
 ss_cold. It also runs near gm/Id of 13 at 3.2 mA, which is what the 0.5 fC noise figure at 100 pF
 needs.
 
-Headroom of the folded cascode. The 0.35 um design had 3.3 V to share among the input device,
-the folding sink, the cascode and the load. At 1.8 V the folding node is held at 0.33 V, the sinks
-carry 0.1 V of degeneration, the cascode is a low-threshold NMOS, the load source is held only
-0.135 to 0.153 V below vdd by its own boost, and no follower sits between the core node and its loads. The
-measured prototype (LumiCal readout architecture and design, the front-end measurements)
-reported 0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.36 to
-0.46 fC at 100 pF and its power is 8.70 mW.
+Headroom of the folded cascode. The 0.35 um design had 3.3 V to share among the input device, the
+folding sink, the cascode and the load. At 1.8 V the folding node is held at 0.33 V, the sinks carry
+0.1 V of degeneration, the cascode is a low-threshold NMOS, the load source is held only 0.135 to
+0.153 V below vdd by its own boost, and no follower sits between the core node and its loads. The
+measured prototype (LumiCal readout architecture and design, the front-end measurements) reported
+0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.36 to 0.46 fC at 100 pF
+and its power is 8.70 mW.
 
 Open items
 ----------

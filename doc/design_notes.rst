@@ -217,6 +217,13 @@ Baseline offset after Rpz moved into the preamplifier
    Fix: the copy's Rpz part uses units of 104.7 um; the untrimmed figure at ss_cold is back to
    4.0 mV (4.3 mV before).
 
+Pole-zero centre after the overload paths were drawn
+   Symptom: with the reverse comparator, its filter and Cc's short drawn, the calibration decay sat
+   0.6 to 2.1 % above Rpz Cpz over the corners and strips (decay bench, development runs on the
+   extraction). Cause: the new devices add wiring on fb and pre that zero has no copy of. Fix: Rpz's
+   units from 51.65 to 52.35 um and the physics resistor's from 51.85 to 52.5 um, which centres
+   both modes; pz_decay_match is 0.72, 0.84 and 0.82 % in the run of bbc41da.
+
 Wire load on the zero node
    Symptom: recovery_cal at ss_cold is 0.60 and 0.71 % (10 and 100 pF) and recovery_phys 0.56 and
    0.50 %, against 0.27 and 0.42 % and 0.28 and 0.41 % in the run of fe91df7, and the model's

@@ -39,9 +39,9 @@ PILEUP_SHIFT = 1.0
 TRIALS = 1000
 TRIM_STEP = 0.5e-9
 TRIM_LIMIT = 5.0
-# untrimmed spread: the channel bench's untrimmed_spread row at tt over 20 seeds, 7.21 mV sigma;
+# untrimmed spread: the channel bench's untrimmed_spread row at tt over 20 seeds, 6.38 mV sigma;
 # comparator offset: the budget of the architecture, at most 0.8 mV sigma
-BASELINE_SIGMA = 7.21e-3
+BASELINE_SIGMA = 6.38e-3
 OFFSET_SIGMA = 0.8e-3
 WORKERS = 2
 

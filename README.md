@@ -89,7 +89,7 @@ Every figure below is from the whole run of `signoff run signoff/saprel.toml` th
 | in at the operating point (V) | printed | 1.31 | 0.993 | 1.66 | stretch |
 | load source below vdd at the operating point (V) | printed | 0.145 | 0.153 | 0.135 | stretch |
 
-Five planted faults, each a patch in `tests/faults/` that the run applies to a copy, are caught in the same run: the in-side physics switch on the wrong phase of the mode decode (fails enc), one Cf unit left unconnected in the layout script (fails LVS in `signoff/preamp.toml`), the shaper's Cs built of two units (fails datasheet_cal_gain, since the model's calibration gain falls to 1.56 to 1.89 mV/fC over the corners while the model still agrees with the transistors within 0.7 %), a search that keeps a bit on the wrong decision (fails logic_bench), and the forward overload threshold resistor drawn at 30 um instead of 59 um, in the schematic and the layout alike, so that the path turns on only near pre's floor (fails recovery_cal).
+Five planted faults, each a patch in `tests/faults/` that the run applies to a copy, are caught in the same run: the in-side physics switch on the wrong phase of the mode decode (fails enc), one Cf unit left unconnected in the layout script (fails LVS in `signoff/preamp.toml`), the shaper's Cs built of two units (fails datasheet_cal_gain, since the model's calibration gain falls to 1.54 to 1.85 mV/fC over the corners), a search that keeps a bit on the wrong decision (fails logic_bench), and the forward overload threshold resistor drawn at 30 um instead of 59 um, in the schematic and the layout alike, so that the path turns on only near pre's floor (fails recovery_cal, 32 to 40 % left at 700 ns).
 
 The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask. The kit's mismatch models cover the MOS devices, res_high_po (body and head) and cap_mim_m3_1. The drawn preamplifier matches its schematic in LVS and its own phase-margin row is met on the extraction (`signoff run signoff/preamp.toml`). KLayout's DRC deck is clean. Magic, which the same DRC item runs, segfaults on this layout in about one run in five (it completed in the run named above and crashed in the one earlier whole run of this layout), and finds no error in the runs that complete; the item stays in the pending list with a reason that starts with tool. The cell is 368.6 by 570.1 um (210,100 um2) and is shown in `doc/preamp_layout.png`.
 
