@@ -321,12 +321,12 @@ tt parameters), all three run on the circuits and layout of bbc41da.
    :width: 48 %
 
 The long sweeps are recorded in the generated tables of the model sweeps and of ENC against strip
-capacitance, with their misses. On the model with the tt parameters, the mean sampled peak of
-4 fC arrivals at 100 pF moves by 0.64 % at a mean rate of 30 kHz and 1.3 % at 50 kHz, and 1000
-power-up searches over drawn offsets and noise end at most 5.3 mV from vbl (sigma 1.65 mV),
-over the trim row's 5 mV in 3 trials, because the model decides without the comparator's input filter and so more noisily
-than the transistors. On the transistors at tt, the ENC is 0.25, 0.28, 0.33 and 0.39 fC at 10, 33,
-68 and 100 pF.
+capacitance, with their misses. On the model with the tt parameters, the mean sampled peak of 4 fC
+arrivals at 100 pF moves by 0.64 % at a mean rate of 30 kHz and 1.3 % at 50 kHz, and 1000 power-up
+searches over drawn offsets and noise end at most 5.3 mV from vbl (sigma 1.65 mV), over the trim
+row's 5 mV in 3 trials, because the model decides without the comparator's input filter and so more
+noisily than the transistors. On the transistors at tt, the ENC is 0.25, 0.28, 0.33 and 0.39 fC at
+10, 33, 68 and 100 pF.
 
 What the 1.8 V supply changed
 -----------------------------
