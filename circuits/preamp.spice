@@ -315,7 +315,8 @@ xrfp1 fpa pre vss sky130_fd_pr__res_high_po w=0.35 l=52.5
 * physics compensation, bottom plate switched to vddin, where the charge cc takes as pre swings
 * replaces the input current
 * in calibration mode cc is shorted rather than left on a weak pull-up, so its plate follows pre and
-* never rises above the supply when an overload lifts pre; the short carries no current that pre sees
+* never rises above the supply when an overload lifts pre; cc's charge circulates through the short
+* and reaches pre only through the plate's own capacitance
 xcc0 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ cc, 8 units of 5.15 pf, switched in physics mode; more slows the loop at the decay frequency
 xcc1 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcc2 pre ccb sky130_fd_pr__cap_mim_m3_1 w=50 l=50

@@ -30,8 +30,8 @@ loop keeps its phase margin at 10 pF. The plate is on vddin rather than vdd beca
 Cc carries as pre swings then comes from vddin while the input devices give up the same current,
 which keeps a shower off a vddin wire that other channels share. In calibration mode a small
 transmission gate shorts Cc, so its plate follows pre and never rises above the supply, however far
-an overload lifts pre. The short carries Cc's own charge round the loop of Cc and the gate, which
-pre does not see, and Cc is empty within a few hundred nanoseconds of a change to calibration mode.
+an overload lifts pre. Cc's charge circulates through the gate and reaches pre only through the
+plate's own capacitance, and Cc is empty within about 0.3 us of a change to calibration mode.
 
 In calibration mode a shower is far beyond the 0.5 pF feedback, and two overload paths keep the
 preamplifier inside its loop. An NMOS from in to pre, its gate on a replica level, conducts once pre
