@@ -105,7 +105,7 @@ The board asks for a mode on trim_sar's phys_request input, which may change at 
 
 No block is self-biased, so no start-up row applies; the channel bench's power-up and the startup bench (10 pF with no leakage and 100 pF with 10 nA) are the start-up evidence.
 
-`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`. The preamplifier is simulated there from its extraction. In its run on the circuits and layout of fe91df7 every row holds at the four crossings; recovery_cal is at most 0.57 % (ff, 70 C, 1.62 V), and phys_linearity comes closest to its limit with 0.67 % at ss with the passives low and 1.62 V. The crossings were not run again on the overload paths and the feedback array of bbc41da, so `doc/crossings.rst` is from the older circuit.
+`make crossings` runs the blocks' shortest benches at the crossings of the supply, temperature and passive ranges (`crossings/crossings.toml`, outside CI) and writes `doc/crossings.rst`. The preamplifier is simulated there from its extraction. In its run on the circuits and layout of 1555674, recovery after 10 pC misses 1 % at ff_passives_high (ff, 1.98 V, 70 C, passives high): 1.32 % in calibration mode at 100 pF, and 1.43 and 1.46 % in physics mode at 10 and 100 pF. The high passives and the heat lengthen the shaper's constants there, and both rows are in the pending list. Every other row holds at the four crossings; recovery comes closest with 0.65 % (physics, 10 pF, ss at 1.98 V and 0 C), and phys_linearity reaches 0.40 % at ss with the passives low and 1.62 V.
 
 ## Layout of the repository
 
