@@ -40,5 +40,5 @@ xrs9 s8 s9 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrs10 s9 s10 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrs11 s10 s11 vss sky130_fd_pr__res_high_po w=0.35 l=50
 xrs12 s11 sum vss sky130_fd_pr__res_high_po w=0.35 l=50
-xcs out sum sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 0.102 pf, rs cs near 62 ns
+xcs out sum sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4 $ 0.086 pf, rs cs near 52 ns, short enough for 700 ns with the passives high at 70 c
 .ends shaper

@@ -234,6 +234,30 @@ Wire load on the zero node
    recovery bench at ss_cold gives 0.46 and 0.59 % in calibration and 0.42 and 0.35 % in physics
    mode. Fix: none, every row stays met and the load is the same wire as before.
 
+Shaper
+------
+
+Recovery with the passives high at 70 C
+   Symptom: after 10 pC the output was still 1.32 % of its peak from the baseline at 700 ns in
+   calibration mode at 100 pF, and 1.43 and 1.46 % in physics mode at 10 and 100 pF, at the
+   crossing of ff devices, 1.98 V and 70 C with the passives high (crossings run on 1555674). The
+   locked corners pass, because they pair high passives only with ss at 0 C. Cause: the high
+   corner of res_high_po and cap_mim_m3_1 makes Rs Cs and Cpz (Rpz || R1) about 1.3 times their
+   typical values, and 70 C adds about 2 % to the resistors. In physics mode at 100 pF the
+   output peaked 140 ns after the pulse (97 ns at ff_hot) and its tail near 700 ns fell with a
+   local constant of 84 ns, while zero was within 0.27 % of rest, so the cancellation held.
+   Attempts, each a development run of the recovery bench at that crossing and the noise bench at
+   ff_hot, on the extracted preamplifier:
+
+   1. The buffer's Miller capacitor from 1 to 0.7 pF, to move the shaper amplifier's closed-loop
+      pole out: 1.27 and 1.67 % (calibration and physics, 100 pF), enc 0.477 fC. Not kept.
+   2. Cs from 7 to 6.7 um (8 % less): 1.01 and 1.05 %, enc 0.468 fC. Not enough.
+   3. Cs of 6.55 um (12 % less): 0.87 and 0.89 %, enc 0.470 fC.
+
+   Fix: Cs of 6.4 um (0.086 pF, 16 % less, Rs Cs near 52 ns against 62): 0.76 and 0.74 % at
+   100 pF and 0.27 and 0.76 % at 10 pF, with enc 0.472 fC at ff_hot against 0.464. The output now
+   peaks 133 ns after the pulse at the crossing, and the calibration gain rises by about 6 %.
+
 Trim
 ----
 
