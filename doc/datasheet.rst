@@ -45,10 +45,11 @@ stays up, the boost amplifiers stay within their range and vddin carries nearly 
 through a shower. It costs 0.15 to 1.0 dB of open-loop gain (a development run of the loop bench
 without it) and 0.06 % at tt to 1.6 % at ff_hot of the output noise power (its device and bias in
 the noise bench of the run). In physics mode both paths are parked off. After any charge from 0.5 to
-10 pC, or -0.3 and -1 pC, the output is back within 1 % of its peak 0.25 to 0.69 us after the pulse
+10 pC, or -0.3 and -1 pC, the output is back within 1 % of its peak 0.24 to 0.65 us after the pulse
 (the dead time, 10 and 100 pF over the three corners), and the load boost's output pc stays at least
-220 mV above ground. The calibration gain stays within 1 % of its 4 fC value up to 129 fC (ss_cold,
-where the forward path's level sets it, and more than 280 fC at the other corners).
+220 mV above ground. The calibration gain stays within 1 % of its 4 fC value up to 131 fC at ss_cold,
+where the forward path's level sets it, 145 fC at ff_hot, where the gain rises slowly with the
+swing at 100 pF, and 310 fC at tt.
 
 The shaper's reference vref comes from baseline_ref, a replica of the preamplifier's input branch
 followed by a divider made of scaled copies of the pole-zero and shaper resistors. The output
@@ -248,17 +249,17 @@ Operating conditions
      - pF
 
 Both supplies must be up before rst_n rises. A supply that comes up 10 us late leaves in hundreds of
-millivolts from its level when the search starts. A white noise density on vddin of 1.43, 1.39 and
-1.61 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is why
+millivolts from its level when the search starts. A white noise density on vddin of 1.42, 1.37 and
+1.60 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is why
 vddin must stay below 0.6 nV per root Hz.
 
 Channels on one chip may share vddin and vss only through at most 0.01 Ohm and 0.1 nH. With that
-shared impedance a 10 pC shower in one channel puts 1.52 to 1.92 fC on a quiet neighbour in
-calibration mode and 4.58 to 7.29 fC in physics mode, and with 0.1 Ohm and 1 nH 4.49 to 5.78 fC and
-4.74 to 7.40 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling capacitor
+shared impedance a 10 pC shower in one channel puts 1.54 to 1.96 fC on a quiet neighbour in
+calibration mode and 4.32 to 6.89 fC in physics mode, and with 0.1 Ohm and 1 nH 4.68 to 6.04 fC and
+4.47 to 6.99 fC (two-channel bench, 100 pF strips, vdd and vbl shared, one 1 uF decoupling capacitor
 of 10 mOhm at the pads; both impedances printed by the bench at the three corners of the run).
 Nearly all of the coupling is the change of the aggressor's vddin current while its input devices
-are cut off, because the quiet channel's input follows vddin (29, 37 and 42 fC per mV at the three
+are cut off, because the quiet channel's input follows vddin (31, 39 and 43 fC per mV at the three
 corners, supply bench). A shared vss wire adds almost nothing. The decoupling capacitor's series
 resistance is itself a shared impedance and alone gives about 1.8 fC in calibration mode
 (development runs with each channel on wires of its own, made before the present overload paths), so
@@ -270,7 +271,7 @@ Electrical characteristics
 
 The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C, passives high) and ff_hot (ff,
 1.98 V, 70 C, passives low). Every transistor figure is from the whole run of ``signoff run
-signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit bbc41da, with the
+signoff/saprel.toml`` that ``.ci/run`` made on a clean clone of commit f16a178, with the
 preamplifier simulated from its extracted layout
 (capacitance only) and every other block from its schematic. In the Source column, extracted means the channel with the extracted preamplifier and the other
 blocks as schematics, and schematic means a bench without the preamplifier. Model figures come
@@ -291,7 +292,7 @@ trim_sar is simulated in Icarus around the real-number models of the DAC and the
 self-checking testbench: starting offsets across the DAC's range and beyond it in quarter steps at
 five comparator offsets, all 32 decision sequences, reset at every stage of a search, a stopped
 clock, and mode requests at every clock of a search and of a previous change. In the run of
-bbc41da it made 89,701 checks with no failure, and the reset test left none of its outputs
+f16a178 it made 89,701 checks with no failure, and the reset test left none of its outputs
 unknown in 83 checks. The stock OpenROAD flow for sky130hd places and routes it (about 90 cells
 on a 60 by 60 um die) with no detailed-route violation. With a 5 % derate, each corner timed with
 its own Liberty, the worst setup slack is 19.3 ns at slow and 19.8 ns at fast, and the worst hold
@@ -304,7 +305,7 @@ Curves
 
 The curves are drawn by ``scripts/plot_datasheet.py`` from the waveforms of ``make plots``
 (transistors, tt), ``make enc-sweep`` (transistors, tt) and ``make model-sweeps`` (model with the
-tt parameters), all three run on the circuits and layout of bbc41da.
+tt parameters), all three run on the circuits and layout of f16a178.
 
 .. image:: datasheet_pulses.png
 
@@ -322,10 +323,10 @@ tt parameters), all three run on the circuits and layout of bbc41da.
 
 The long sweeps are recorded in the generated tables of the model sweeps and of ENC against strip
 capacitance, with their misses. On the model with the tt parameters, the mean sampled peak of 4 fC
-arrivals at 100 pF moves by 0.64 % at a mean rate of 30 kHz and 1.3 % at 50 kHz, and 1000 power-up
-searches over drawn offsets and noise end at most 5.3 mV from vbl (sigma 1.65 mV), over the trim
+arrivals at 100 pF moves by 0.59 % at a mean rate of 30 kHz and 1.3 % at 50 kHz, and 1000 power-up
+searches over drawn offsets and noise end at most 5.3 mV from vbl (sigma 1.70 mV), over the trim
 row's 5 mV in 3 trials, because the model decides without the comparator's input filter and so more
-noisily than the transistors. On the transistors at tt, the ENC is 0.25, 0.28, 0.33 and 0.39 fC at
+noisily than the transistors. On the transistors at tt, the ENC is 0.25, 0.28, 0.34 and 0.40 fC at
 10, 33, 68 and 100 pF.
 
 What the 1.8 V supply changed
@@ -340,7 +341,7 @@ Physics feedback capacitance. The original used about 10 pF in physics mode. At 
 preamplifier's core node can fall only about 0.5 V at ss, 0 C, 1.62 V before the NMOS cascode leaves
 saturation, so 10 pC needs about 20 pF. Saprel uses about 20.9 pF (Cf_phys and Cf, 164 units of 7.8
 um) with a resistor of two 52.5 um units beside Rf, about 26 kOhm, which keeps the 500 ns decay of
-calibration mode. The linearity row holds at 0.16 % at the worst corner, and the cascode keeps at
+calibration mode. The linearity row holds at 0.30 % at the worst corner, and the cascode keeps at
 least 146 mV of Vds above Vdsat at the bottom of the 10 pC swing at ss_cold.
 
 Open-loop gain for calibration mode. The original's analysis (section 2.1) notes that with Cf near
@@ -350,7 +351,7 @@ with A the gain at the signal's frequencies. A folded cascode at 1.8 V cannot st
 high gain, so both cascodes are gain-boosted. Saprel then spends part of the low-frequency gain on
 purpose: a conductance at pre sets the amplifier's pole near the 500 ns decay, so that the decay,
 and with it the pole-zero cancellation, does not move with the strip, and the gain at 10 kHz is 70.9
-to 75.1 dB. The calibration gain at 100 pF is 0.90 to 0.97 of that at 10 pF.
+to 75.1 dB. The calibration gain at 100 pF is 0.89 to 0.97 of that at 10 pF.
 
 Low-threshold input device. At 1.8 V the input device's Vsg sets the input level, and that level
 with the folding node's must leave the input cascode, the cascode and the sinks in saturation at
@@ -364,7 +365,7 @@ folding sink, the cascode and the load. At 1.8 V the folding node is held at 0.3
 0.1 V of degeneration, the cascode is a low-threshold NMOS, the load source is held only 0.135 to
 0.153 V below vdd by its own boost, and no follower sits between the core node and its loads. The
 measured prototype (LumiCal readout architecture and design, the front-end measurements) reported
-0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.36 to 0.46 fC at 100 pF
+0.4 fC in calibration mode and 8.9 mW a channel at 3.3 V. Saprel's ENC is 0.36 to 0.47 fC at 100 pF
 and its power is 8.70 mW.
 
 Open items
@@ -382,13 +383,13 @@ stretch row.
      - Reason
    * - quiet neighbour after 10 pC in calibration mode, shared vddin and vss wires of 0.1 Ohm and
        1 nH
-     - 4.49 to 5.78 fC (limit 2)
+     - 4.68 to 6.04 fC (limit 2)
      - The aggressor's input devices are cut off for the tens of nanoseconds before the fold limit
        takes their current over, and the signal charge itself returns through vddin, to which the
-       quiet channel's input responds. With 0.01 Ohm and 0.1 nH the row holds at every corner (1.52
-       to 1.92 fC).
+       quiet channel's input responds. With 0.01 Ohm and 0.1 nH the row holds at every corner (1.54
+       to 1.96 fC).
    * - peaking time within 10 % of 70 ns (stretch)
-     - up to 67, 87 and 56 % off at tt, ss_cold and ff_hot (117, 131 and 110 ns at 100 pF)
+     - up to 59, 77 and 50 % off at tt, ss_cold and ff_hot (112, 124 and 105 ns at 100 pF)
      - The buffer's 1 pF Miller capacitor and 1.3 pF at pre, kept for noise and for the phase
        margin at 10 pF, lengthen the pulse. A setting of the shaping constants, chosen at power-up,
        would be needed to hold it at every corner.
@@ -398,7 +399,7 @@ stretch row.
        say nothing about showers closer together than the recovery time or about the calibration
        range.
    * - noise share of the input device
-     - 22.6 % of the output noise power at ff_hot
+     - 22.8 % of the output noise power at ff_hot
      - The aim of 40 % is not reached. The folding sinks, the pole-zero and shaper resistors and
        the DAC carry the rest. The ENC rows are met.
    * - timing corners of the trim logic

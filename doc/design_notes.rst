@@ -256,7 +256,13 @@ Recovery with the passives high at 70 C
 
    Fix: Cs of 6.4 um (0.086 pF, 16 % less, Rs Cs near 52 ns against 62): 0.76 and 0.74 % at
    100 pF and 0.27 and 0.76 % at 10 pF, with enc 0.472 fC at ff_hot against 0.464. The output now
-   peaks 133 ns after the pulse at the crossing, and the calibration gain rises by about 6 %.
+   peaks 133 ns after the pulse at the crossing, and the calibration gain rises by about 6 %. In
+   the clean-clone run of f16a178 every locked row that held still holds. The calibration gain at
+   ff_hot, 100 pF now rises past 1 % of its 4 fC value at 145 fC (cal_range), where it had stayed
+   within 0.99 % up to 300 fC, and the gain ratio of 100 over 10 pF there fell from 0.903 to 0.895,
+   which points to a shorter pulse leaving more charge on the strip, so that the rise with the
+   swing that the load cascode's room causes (Calibration gain rising with charge) weighs more.
+   Not traced further; the row holds.
 
 Trim
 ----

@@ -280,3 +280,8 @@ the other blocks as schematics, unless a development run is named. Figures of D 
        load_source_drop, input_level), and gives the fold limit's cost from its noise share in the
        run and a development run of the loop bench without it.
      - run of bbc41da and the datasheet's Design section. Fixed.
+   * - F1
+     - ff, 1.98 V, 70 C, passives high: 10 pC leaves 1.32 to 1.46 % at 700 ns.
+     - fails recovery at a crossing
+     - Cs 16 % smaller, Rs Cs near 52 ns.
+     - crossings run of f16a178: at most 0.76 %. Fixed.
