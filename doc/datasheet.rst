@@ -131,7 +131,8 @@ trim_sar is the digital part of the channel. It runs on the falling edge of the 
    * - rst_n
      - input
      - reset, active low; asserted at any time, released within 100 ns after a rising edge of
-       clk, since it has no synchroniser
+       clk, since it has no synchroniser; at power-up held low for at least 28 us after both
+       supplies are up
    * - dec
      - input
      - from the comparator
@@ -188,8 +189,8 @@ A change of phys_request is taken two clocks later. trim_sar then raises settle,
 half and returns the code to 16, sets phys one clock later, holds settle for five clocks after phys
 last changed, and runs the same sequence as after reset. done rises again 15.2 us after the
 request. The feedback switches move only at settle's edges, so the false pulses of a mode change
-fall while done is low. A physics request at power-up gives a calibration-mode search followed by
-a physics-mode one.
+fall while done is low. A physics request held through reset gives one search, in physics mode,
+and done rises once, as after a mode change.
 
 Operating conditions
 --------------------
@@ -248,10 +249,13 @@ Operating conditions
      -
      - pF
 
-Both supplies must be up before rst_n rises. A supply that comes up 10 us late leaves in hundreds of
-millivolts from its level when the search starts. A white noise density on vddin of 1.42, 1.37 and
-1.60 nV per root Hz at tt, ss_cold and ff_hot equals the channel's own output noise, which is why
-vddin must stay below 0.6 nV per root Hz.
+Both supplies must be up before rst_n rises, and rst_n must stay low for at least 28 us after both
+supplies are up, as in the channel bench; released sooner, the search can end outside the trim row's
+5 mV, because the baseline reference's 6 pF vbl filter and the DAC's filtered n gate are still
+settling. A supply that comes up 10 us late leaves in hundreds of millivolts from its level when the
+search starts. A white noise density on vddin of 1.42, 1.37 and 1.60 nV per root Hz at tt, ss_cold
+and ff_hot equals the channel's own output noise, which is why vddin must stay below 0.6 nV per root
+Hz.
 
 Channels on one chip may share vddin and vss only through at most 0.01 Ohm and 0.1 nH. With that
 shared impedance a 10 pC shower in one channel puts 1.54 to 1.96 fC on a quiet neighbour in

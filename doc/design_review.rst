@@ -285,3 +285,9 @@ the other blocks as schematics, unless a development run is named. Figures of D 
      - fails recovery at a crossing
      - Cs 16 % smaller, Rs Cs near 52 ns.
      - crossings run of f16a178: at most 0.76 %. Fixed.
+   * - F2
+     - No document gave rst_n's power-up interval, and early release misses the trim; a physics
+       request held through reset gives one search, not the two documented.
+     - misleading datasheet
+     - 28 us and one search stated.
+     - channel bench at 28 us. Fixed.

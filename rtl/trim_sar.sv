@@ -18,7 +18,9 @@ module trim_sar (
     logic [1:0] request;
 
     // two-flop synchroniser for the board's mode request. Reset clears it and phys, so every
-    // output is known under reset; a physics request at power-up then takes a second search
+    // output is known under reset; a physics request held through reset reaches request[1] during
+    // the idle clocks and starts a mode change before any decision, so one search runs, in physics
+    // mode, and done rises once
     always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n)
             request <= 2'b00;

@@ -95,11 +95,11 @@ The trim rows are held at tt over twenty mismatch seeds, as the locked rows ask.
 
 ## Supplies
 
-The input devices, their cascode bias, the in-side physics switch, Cc's plate switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.105 fC at every corner, while a 1 mV step on vddin is 31, 39 and 43 fC (the supply bench). A white noise density on vddin of 1.42, 1.37 and 1.60 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. A shower that cuts off the input devices would step vddin's current by 3.2 mA; the fold limit takes most of that current over from vddin within tens of nanoseconds, and Cc's bottom plate sits on vddin in physics mode so that the charge Cc carries comes from vddin as the input devices give it up. On a chip whose channels share vddin and vss, the two-channel bench (`benches/twochannel.sp`, two channels on one vddin and one vss bond wire, vdd and vbl shared, one decoupling capacitor at the pads, 100 pF strips, 10 pC into one) puts 4.68 to 6.04 fC on the quiet channel in calibration mode and 4.47 to 6.99 fC in physics mode with wires of 0.1 Ohm and 1 nH, and 1.54 to 1.96 fC and 4.32 to 6.89 fC with 0.01 Ohm and 0.1 nH, both cases printed by the same bench at the three corners of the run named above. Channels may therefore share vddin and vss only through at most 0.01 Ohm and 0.1 nH. Nearly all of the coupling is the change of the aggressor's vddin current, to which the quiet channel's input responds, and the series resistance of a decoupling capacitor shared by both channels' pads is part of the shared impedance (10 mOhm alone gave about 1.8 fC in development runs before the present overload paths), so each vddin pad is best decoupled on its own. Both vdd and vddin must be up before rst_n rises; a supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
+The input devices, their cascode bias, the in-side physics switch, Cc's plate switch and the baseline reference's replica take vddin, a port of their own, which must be decoupled on the board to the strip's return. A 1 mV step on vdd then reaches the input as at most 0.105 fC at every corner, while a 1 mV step on vddin is 31, 39 and 43 fC (the supply bench). A white noise density on vddin of 1.42, 1.37 and 1.60 nV per root Hz (tt, ss_cold, ff_hot) equals the channel's own output noise, so vddin must stay below 0.6 nV per root Hz over 10 kHz to 300 MHz for its noise to add no more than 10 % to the ENC. A shower that cuts off the input devices would step vddin's current by 3.2 mA; the fold limit takes most of that current over from vddin within tens of nanoseconds, and Cc's bottom plate sits on vddin in physics mode so that the charge Cc carries comes from vddin as the input devices give it up. On a chip whose channels share vddin and vss, the two-channel bench (`benches/twochannel.sp`, two channels on one vddin and one vss bond wire, vdd and vbl shared, one decoupling capacitor at the pads, 100 pF strips, 10 pC into one) puts 4.68 to 6.04 fC on the quiet channel in calibration mode and 4.47 to 6.99 fC in physics mode with wires of 0.1 Ohm and 1 nH, and 1.54 to 1.96 fC and 4.32 to 6.89 fC with 0.01 Ohm and 0.1 nH, both cases printed by the same bench at the three corners of the run named above. Channels may therefore share vddin and vss only through at most 0.01 Ohm and 0.1 nH. Nearly all of the coupling is the change of the aggressor's vddin current, to which the quiet channel's input responds, and the series resistance of a decoupling capacitor shared by both channels' pads is part of the shared impedance (10 mOhm alone gave about 1.8 fC in development runs before the present overload paths), so each vddin pad is best decoupled on its own. Both vdd and vddin must be up before rst_n rises, and rst_n must stay low for at least 28 us after both supplies are up, as in the channel bench; released sooner, the search can end outside the trim row's 5 mV. A supply that comes up 10 us late leaves in hundreds of millivolts from its level when the search starts.
 
 ## Mode changes
 
-The board asks for a mode on trim_sar's phys_request input, which may change at any time. trim_sar synchronises it with two flops and, on a change, raises settle and drops done, sets its phys output one clock later, holds settle for five clocks, and then searches again as after reset, in the new mode. Because the preamplifier is in physics feedback while settle is high, the feedback switches only move at settle's edges, and the false pulses that they cause fall while done is low. done rises 15.2 us after the request. It rises at the same clock edge as the last decision and the release of the half-LSB cell, and out takes 0.3 to 0.4 us to reach the new code's level, so the output is valid from 0.5 us after done, after power-up as after a mode change. The mode bench holds the baseline and the output's excursion after a change in each direction. Reset clears the request's synchroniser and phys, so a physics request at power-up gives a calibration-mode search followed by a physics-mode one.
+The board asks for a mode on trim_sar's phys_request input, which may change at any time. trim_sar synchronises it with two flops and, on a change, raises settle and drops done, sets its phys output one clock later, holds settle for five clocks, and then searches again as after reset, in the new mode. Because the preamplifier is in physics feedback while settle is high, the feedback switches only move at settle's edges, and the false pulses that they cause fall while done is low. done rises 15.2 us after the request. It rises at the same clock edge as the last decision and the release of the half-LSB cell, and out takes 0.3 to 0.4 us to reach the new code's level, so the output is valid from 0.5 us after done, after power-up as after a mode change. The mode bench holds the baseline and the output's excursion after a change in each direction. Reset clears the request's synchroniser and phys. A physics request held through reset gives one search, in physics mode, and done rises once, as after a mode change.
 
 ## Start-up
 
